@@ -1,0 +1,18 @@
+"""Figures of the modulator deck, read from the waveform it wrote."""
+import os
+import sys
+
+from kauvet import modulator
+from kauvet.spice import read_table
+
+TCLK = 3.90625e-6
+VIN = 0.4
+
+path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "modulator.dat")
+table = read_table(path)
+table["time"] = table.pop(next(iter(table)))
+found, failed = modulator.figures(table, TCLK, VIN)
+for name, number in found.items():
+    print(f"{name} = {number:.6g}")
+for name, reason in failed.items():
+    print(f"not measured: {name}: {reason}", file=sys.stderr)

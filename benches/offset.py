@@ -1,0 +1,41 @@
+"""Offset bench: runs the product's calibration, then the nulling servo at four trim codes."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kauvet import measure, offset
+from kauvet.spice import read_table
+
+root = Path.cwd()
+folder = Path(os.environ["SIGNOFF_DIR"])
+deck = (root / "benches" / "offset.sp").read_text()
+deck = (deck.replace("HEADER", os.environ["SIGNOFF_HEADER"])
+        .replace("NETLIST", os.environ["SIGNOFF_NETLIST"])
+        .replace("ROOT/", f"{root}/")
+        .replace("TEND", f"{offset.END:.9g}"))
+(folder / "offset.cir").write_text(deck)
+(folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+run = subprocess.run(["ngspice", "-b", "offset.cir"], cwd=folder, capture_output=True, text=True)
+(folder / "ngspice.log").write_text(run.stdout + run.stderr)
+if run.returncode != 0 or not (folder / "offset.dat").exists():
+    sys.exit(f"offset: ngspice failed, see {folder / 'ngspice.log'}")
+
+table = read_table(folder / "offset.dat")
+time = table.pop(next(iter(table)))
+supply = float(os.environ["SIGNOFF_VDD"])
+try:
+    done = measure.first_crossing(time, table["v(cal_done)"], supply / 2)
+    if done > offset.START:
+        raise ValueError(f"calibration ended at {done * 1e6:.1f} us, after the bench took over")
+    read_at = offset.START + offset.SEGMENT - offset.TCLK
+    code = offset.code_from_levels([float(np.interp(read_at, time, table[f"v(trim{bit})"]))
+                                    for bit in range(5, -1, -1)], supply)
+    results = offset.figures(offset.segment_offsets_mv(time, table["v(servo)"]))
+except ValueError as error:
+    sys.exit(f"offset: {error}")
+print(f"held_code = {code:.0f}")
+for name, number in results.items():
+    print(f"{name} = {number:.5g}")

@@ -1,0 +1,113 @@
+* ota1: folded-cascode OTA with switched-capacitor CMFB and 6-bit offset trim
+.subckt ota1 vdd vss inp inn outp outn vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
+
+* input pair in its own well
+XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9 ; wide for weak inversion, area for offset and flicker
+XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9 ; matches XM1
+
+* tail, driven by the CMFB
+XM3 tail cmc vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=24 ad=29 as=31.4167 pd=206.96 ps=224.2067 ; 24 uA at the vbp density, so cmc settles near vbp
+
+* folding current sources
+XM4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=77 l=16 nf=4 ad=11.165 as=16.7475 pd=78.16 ps=117.24 ; 23 uA, long for low flicker and low gm, trim DAC adds about 1 uA
+XM5 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=77 l=16 nf=4 ad=11.165 as=16.7475 pd=78.16 ps=117.24 ; matches XM4
+
+* cascodes
+XM6 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for low saturation voltage at the bottom of the swing
+XM7 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches XM6
+XM8 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide for low saturation voltage at the top of the swing
+XM9 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches XM8
+
+* output current sources
+XM10 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=12 ad=14.5 as=16.9167 pd=103.48 ps=120.7267 ; 12 uA, long for low flicker
+XM11 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=12 ad=14.5 as=16.9167 pd=103.48 ps=120.7267 ; matches XM10
+
+* output load for the holding and calibration phases
+XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; sets the loop bandwidth when the integrator load is light
+XC2 outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; matches XC1
+
+* CMFB clock complements
+XM12 phi1b phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light load
+XM13 phi1b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, light load
+XM14 phi2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, light load
+XM15 phi2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, light load
+
+* CMFB sense capacitors
+XC3 outp cmc sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; small against the load
+XC4 outn cmc sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; matches XC3
+
+* CMFB refresh capacitors, charged to vcmo - vbp in phase 1
+XC5 rfpt rfpb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; twice XC3, for a fast refresh at start-up
+XC6 rfnt rfnb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; matches XC5
+
+* CMFB switches
+* The output-side switches pass mid-rail, where a minimum gate is nearly off at ss_cold.
+XM16 rfpt phi1 vcmo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, mid-rail signal at low supply
+XM17 rfpt phi1b vcmo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, mid-rail signal at low supply
+XM18 rfpb phi1 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
+XM19 rfpb phi1b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
+XM20 rfnt phi1 vcmo vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, mid-rail signal at low supply
+XM21 rfnt phi1b vcmo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, mid-rail signal at low supply
+XM22 rfnb phi1 vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
+XM23 rfnb phi1b vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
+XM24 rfpt phi2 outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, mid-rail signal at low supply
+XM25 rfpt phi2b outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, mid-rail signal at low supply
+XM26 rfpb phi2 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
+XM27 rfpb phi2b cmc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
+XM28 rfnt phi2 outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, mid-rail signal at low supply
+XM29 rfnt phi2b outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, mid-rail signal at low supply
+XM30 rfnb phi2 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
+XM31 rfnb phi2b cmc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
+
+* trim DAC bias, about 32 nA per unit
+XM32 dacb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow, about 0.29 uA
+XM33 dacb dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9 ; 9 units
+
+* trim complements
+XM34 trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one switch gate
+XM35 trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, drives one switch gate
+XM36 trim1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one switch gate
+XM37 trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, drives one switch gate
+XM38 trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one switch gate
+XM39 trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, drives one switch gate
+XM40 trim3b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one switch gate
+XM41 trim3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, drives one switch gate
+XM42 trim4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one switch gate
+XM43 trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, drives one switch gate
+XM44 trim5b trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one switch gate
+XM45 trim5b trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, drives one switch gate
+
+* trim cells, a set bit steers its current to foldn
+XM46 cell0 dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 unit
+XM47 foldn trim0 cell0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM48 foldp trim0b cell0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM49 cell1 dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 ; 2 units
+XM50 foldn trim1 cell1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM51 foldp trim1b cell1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM52 cell2 dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; 4 units
+XM53 foldn trim2 cell2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM54 foldp trim2b cell2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM55 cell3 dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; 8 units
+XM56 foldn trim3 cell3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM57 foldp trim3b cell3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM58 cell4 dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 ; 16 units
+XM59 foldn trim4 cell4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM60 foldp trim4b cell4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM61 cell5 dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 ; 32 units
+XM62 foldn trim5 cell5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+XM63 foldp trim5b cell5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, same switch on both folding nodes
+
+* constant unit on foldp balances code 32
+XM64 cellc dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit
+XM65 foldn vss cellc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always off, keeps foldn loading equal
+XM66 foldp vdd cellc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always on
+
+* wiring
+Ctail tail vss 10f
+Cfoldp foldp vss 10f
+Cfoldn foldn vss 10f
+Coutp outp vss 20f
+Coutn outn vss 20f
+Ccmc cmc vss 10f
+
+.ends ota1

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below is a case that
+fails under the plan as first written, worked through by hand at the corner where it
+bites. The plan was changed for each, and no limit was eased. The last column names the
+bench or run that covers it in this repository; where that bench is not built yet, the
+row says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With a1 = b1 = a2 = b2 = 0.5, OTA1 must swing 0.53 to 0.65 V per side. At ss_cold
+       (VCMO 0.81 V) that is beyond a folded cascode, and the clipped loop misses the
+       conversion limit and loses 25 dB of SNDR.
+     - serious
+     - a1 = b1 = 0.25 (Cf1 = 16 pF), a2 = 0.5, b2 = 0.25 with its own Cd2. OTA1 then swings
+       0.26 to 0.38 V per side.
+     - ``modulator`` bench at every corner (``convert``, ``out1_peak_mv``); ``sndr`` once
+       the model lands.
+   * - R2
+     - During calibration, integrator 2 and Cs1's DAC switches pump charge into OTA1's
+       open-loop outputs, worth 0.3 to 0.65 mV at the input, so the held word ends off.
+     - serious
+     - ``cal`` holds every input, DAC and sampling switch of both integrators open (the
+       clock generator holds ``s1``, ``s2``, ``s1d``, ``s2d`` and the DAC phases), and the
+       offset bench calibrates with integrator 2 attached.
+     - ``offset`` bench, rows ``offset_trimmed`` and ``offset_trimmed_mc``.
+   * - R3
+     - A unity-gain offset measurement moves OTA1's input common mode to VCMO, where the
+       PMOS pair has no headroom at ss_cold, and a switched-capacitor CMFB has no DC
+       operating point for .op, .ac or .noise.
+     - serious
+     - The offset is nulled by a bench servo in a clocked transient with the inputs at
+       VCMI and the outputs at VCMO. AC and noise benches hold floating nodes at their
+       settled levels through bench-only elements.
+     - ``offset``, ``ota1_loop``, ``ota2_loop`` and ``noise`` benches.
+   * - R4
+     - A swapped bit order or an inverted keep/clear decision in the logic leaves the word
+       at code 0 or 63 while an offset bench that searches on its own still passes.
+     - serious
+     - The offset and modulator benches run ``cal_sar`` itself through d_cosim and print
+       the held code.
+     - ``offset`` bench (``held_code``), ``modulator`` bench, and the planted fault on the
+       trim path.
+   * - R5
+     - Nothing ran DRC, LVS or extraction on the drawn core, because a configuration of
+       kind models runs none of them.
+     - serious
+     - Once OTA1 is drawn, it gets its layout key in ``signoff/kauvet.toml`` and a
+       configuration of kind analog of its own.
+     - Not built yet: the drawn core stands in ``signoff/pending``.
+   * - R6
+     - 400 uS from 10 uA per input device needs gm/Id = 40, above the weak-inversion
+       ceiling of about 26 to 30.
+     - serious
+     - 24 uA tail, 12 uA per input device, about 310 uS at 70 C. Each folding source
+       carries the whole tail. Budgets were derived again from there.
+     - OTA1 block simulation, ``noise`` bench.
+   * - R7
+     - Three whole-circuit transients in series per corner exceed the run time-out and the
+       CI budget.
+     - serious
+     - The model-agreement row runs one input level per run, with the trim word forced.
+       Each bench sets ``minutes`` from its measured time.
+     - CI wall time and the bench times recorded in ``runs/``; ``model_agreement`` is not
+       built yet.
+   * - R8
+     - Stability shown only in phase 2 hides phase 1, where the feedback factor is near
+       one and the load is light, so the margin falls by 20 to 30 degrees.
+     - moderate
+     - ``pm_deg`` is the worse of both phases, and ``cm_pm_deg`` includes calibration.
+     - ``ota1_loop`` and ``ota2_loop``.
+   * - R9
+     - The search began 8 clocks after reset, before the common-mode loops settle, and a
+       wrong MSB is never recovered.
+     - moderate
+     - Wait 32 clocks, amplify 4 clocks per decision, 76 clocks in all. The modulator
+       bench releases reset 4 clocks after the supply ramp.
+     - ``modulator`` (``cal_clocks``, ``startup``), ``offset``.
+   * - R10
+     - A 6 mV trim range against a 1.5 mV sigma leaves no margin over four sigma, and the
+       range shrinks when cold.
+     - moderate
+     - Sigma at most 1.2 mV and a half range of at least 7.5 mV at 0 C.
+     - ``trim_half_range`` and ``offset_untrimmed_sigma`` with the goal
+       ``trim_cover_sigma``; the cold crossing in ``make crossings`` (not built yet).
+   * - R11
+     - One failed measure in the modulator deck would void five rows.
+     - moderate
+     - Every figure of the modulator bench is computed on its own, and start-up is the
+       last exit from the band.
+     - ``modulator`` bench and ``tests/test_modulator.py``.
+   * - R12
+     - Integrator 2's summing node drifted to 0.36 to 0.54 V with the corner, because its
+       capacitors carried common-mode charge.
+     - minor
+     - Cs2's input plate goes to VCMO in phase 2, and Cd2's plates are shorted in phase 1.
+     - ``ota2_loop`` operating point at ss_cold, ``modulator`` at ss_cold.
+   * - R13
+     - A Cf1 disconnect switch on the output side has 12 to 25 kohm at ss_cold and puts a
+       pole near the loop's unity-gain frequency.
+     - minor
+     - The switch sits at the summing node, at 0.45 V.
+     - ``ota1_loop``.
+   * - R14
+     - Folding sources carrying less than the tail cut off a cascode on full steering.
+     - minor
+     - Each folding source carries the whole tail.
+     - ``modulator`` settling, OTA1 slew in the model's block simulations (not built yet).
+   * - R15
+     - A noise source on Cs1's plate refers OTA noise with a gain of about 3, and a
+       10 Gohm DC path adds about 25 uV.
+     - minor
+     - The noise source sits in series with OTA1's gate, and bench DC paths are noiseless.
+     - ``noise`` bench and ``tests/test_noise.py``.

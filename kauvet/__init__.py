@@ -1,0 +1,1 @@
+"""Kauvet second-order switched-capacitor delta-sigma modulator: measurements and models."""

@@ -1,0 +1,143 @@
+"""Figures taken from simulated waveforms."""
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A figure that cannot be taken from the data it was given."""
+
+
+def _finite(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return array
+
+
+def sample_bits(time, level, edges, threshold):
+    """Read a logic level at each of the given instants, as +1 and -1."""
+    time = _finite("time", time)
+    level = _finite("level", level)
+    edges = _finite("edges", edges)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("a sampling instant lies outside the waveform")
+    values = np.interp(edges, time, level)
+    return np.where(values > threshold, 1, -1)
+
+
+def bitstream_mean(bits):
+    """Mean of a +1/-1 bitstream."""
+    bits = _finite("bits", bits)
+    if not np.all(np.isin(bits, (-1, 1))):
+        raise MeasureError("bits must be +1 or -1")
+    return float(np.mean(bits))
+
+
+def conversion_error_mv(bits, vref, vin):
+    """Magnitude of the bitstream mean times VREF against the input, in mV."""
+    if not vref > 0:
+        raise MeasureError("VREF must be positive")
+    return abs(bitstream_mean(bits) * vref - vin) * 1e3
+
+
+def first_crossing(time, values, level, rising=True, after=None):
+    """Time at which values first cross level in the given direction (linear interpolation)."""
+    time = _finite("time", time)
+    values = _finite("values", values)
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    above = values[start:] > level
+    if rising:
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    if steps.size == 0:
+        raise MeasureError("no crossing of %g" % level)
+    i = start + steps[0]
+    t0, t1, v0, v1 = time[i], time[i + 1], values[i], values[i + 1]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def settle_time(time, values, target, band, start):
+    """Time after start from which values stay within target +/- band for good.
+
+    It is the last exit from the band; a waveform that is inside the band from start on
+    settles at start, and one that ends outside it never settles.
+    """
+    time = _finite("time", time)
+    values = _finite("values", values)
+    if np.ndim(target) == 0:
+        target = np.full_like(values, float(target))
+    target = _finite("target", target)
+    keep = time >= start
+    if not np.any(keep):
+        raise MeasureError("no data after the start")
+    outside = np.abs(values[keep] - target[keep]) > band
+    if outside[-1]:
+        raise MeasureError("the waveform ends outside the band")
+    if not np.any(outside):
+        return float(start)
+    last = np.nonzero(outside)[0][-1]
+    return float(time[keep][last + 1])
+
+
+def phase_margin_deg(frequency, loop_gain):
+    """Phase margin of a loop gain T(f), in degrees, at its first unity-gain crossing.
+
+    T is the return ratio of a negative-feedback loop, positive at low frequency, and the
+    margin is 180 degrees plus its phase, unwrapped from low frequency.
+    """
+    frequency = _finite("frequency", frequency)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != frequency.shape or not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("loop gain is missing or not finite")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls to one")
+    i = below[0]
+    phase = np.unwrap(np.angle(loop_gain))
+    if abs(phase[0]) > np.pi / 2:
+        raise MeasureError("the loop gain is not positive at low frequency (sign of the loop?)")
+    f0, f1 = np.log(frequency[i - 1]), np.log(frequency[i])
+    m0, m1 = np.log(magnitude[i - 1]), np.log(magnitude[i])
+    share = (0 - m0) / (m1 - m0)
+    crossing_phase = phase[i - 1] + share * (phase[i] - phase[i - 1])
+    return float(180.0 + np.degrees(crossing_phase))
+
+
+def unity_gain_frequency(frequency, loop_gain):
+    """Frequency of the first unity-gain crossing of |T|."""
+    frequency = _finite("frequency", frequency)
+    magnitude = np.abs(np.asarray(loop_gain, dtype=complex))
+    below = np.nonzero(magnitude <= 1)[0]
+    if magnitude[0] <= 1 or below.size == 0:
+        raise MeasureError("no unity-gain crossing")
+    i = below[0]
+    f0, f1 = np.log(frequency[i - 1]), np.log(frequency[i])
+    m0, m1 = np.log(magnitude[i - 1]), np.log(magnitude[i])
+    return float(np.exp(f0 + (0 - m0) * (f1 - f0) / (m1 - m0)))
+
+
+def worst(values, lowest=True):
+    """The worst of several figures: the lowest for a floor, the highest for a ceiling."""
+    values = _finite("values", values)
+    return float(values.min() if lowest else values.max())
+
+
+def servo_offset_mv(time, servo_voltage, start, stop):
+    """Input-referred offset read from a nulling servo: minus its mean correction over a window, in mV.
+
+    The servo adds its voltage in series with the positive input, so the offset it cancels
+    has the opposite sign.
+    """
+    time = _finite("time", time)
+    servo_voltage = _finite("servo voltage", servo_voltage)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("the servo window holds too few points")
+    return float(-np.mean(servo_voltage[keep]) * 1e3)

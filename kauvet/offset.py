@@ -1,0 +1,39 @@
+"""Offset figures from the nulling servo of the offset bench."""
+from kauvet import measure
+
+TCLK = 3.90625e-6
+TRAMP = 10e-6
+START = TRAMP + 84 * TCLK          # the bench holds the word from here, after calibration
+SEGMENT = 30 * TCLK                # servo time at each code
+WINDOW = 4 * TCLK                  # the servo is averaged over the last clocks of a segment
+SEQUENCE = ("held", "mid", "low", "high")   # codes held, 32, 0 and 63
+END = START + len(SEQUENCE) * SEGMENT
+
+
+def code_from_levels(levels, supply):
+    """Trim code from the six trim levels, MSB first; every level must sit near a rail."""
+    if len(levels) != 6:
+        raise ValueError("six trim levels are needed")
+    code = 0
+    for level in levels:
+        if not (-0.05 * supply <= level <= 0.1 * supply or 0.9 * supply <= level <= 1.05 * supply):
+            raise ValueError(f"trim level {level} V is not a logic level")
+        code = 2 * code + (level > supply / 2)
+    return code
+
+
+def segment_offsets_mv(time, servo):
+    """Input-referred offset at each code of the sequence, in mV."""
+    offsets = {}
+    for index, name in enumerate(SEQUENCE):
+        stop = START + (index + 1) * SEGMENT
+        offsets[name] = measure.servo_offset_mv(time, servo, stop - WINDOW, stop)
+    return offsets
+
+
+def figures(offsets):
+    return {
+        "trimmed_mv": abs(offsets["held"]),
+        "untrimmed_mv": offsets["mid"],
+        "trim_half_range_mv": abs(offsets["high"] - offsets["low"]) / 2,
+    }

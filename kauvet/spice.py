@@ -1,0 +1,59 @@
+"""Reading SPICE numbers, netlists and ngspice output."""
+import re
+
+import numpy as np
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def value(text):
+    """A SPICE number such as 4.7k, 1e-15, 2.5pF or 3meg."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line opens the netlist")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def figures(text):
+    """The `name = number` lines of a log, as a dict; later lines win."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def read_table(path):
+    """An ngspice wrdata file written with wr_singlescale and wr_vecnames, as a dict of columns."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    if not names:
+        raise ValueError(f"{path}: no header line")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        raise ValueError(f"{path}: {data.shape[1]} columns under {len(names)} names")
+    return {name: data[:, i] for i, name in enumerate(names)}

@@ -1,0 +1,47 @@
+// Simulation wrapper for benches that hold a trim word, not part of the synthesised logic.
+
+module cal_sar_force (
+  input  logic [11:0] din,
+  output logic [10:0] dout
+);
+
+  // din = {force_en, force_cal, keep_word, code[5:0], rst_n, cmp, clk}
+  // dout = {cal_done, strobe_en, int_reset, ota_reset, cal, trim[5:0]}
+  // The low three input bits match cal_sar_cosim, so a deck can swap the two wrappers.
+  // With keep_word set, a forced run holds the word that cal_sar itself found.
+  logic       force_en;
+  logic       force_cal;
+  logic       keep_word;
+  logic [5:0] code;
+  logic [5:0] trim;
+  logic       cal;
+  logic       ota_reset;
+  logic       int_reset;
+  logic       strobe_en;
+  logic       cal_done;
+
+  assign force_en = din[11];
+  assign force_cal = din[10];
+  assign keep_word = din[9];
+  assign code = din[8:3];
+
+  cal_sar core (
+    .clk       (din[0]),
+    .rst_n     (din[2]),
+    .cmp       (din[1]),
+    .trim      (trim),
+    .cal       (cal),
+    .ota_reset (ota_reset),
+    .int_reset (int_reset),
+    .strobe_en (strobe_en),
+    .cal_done  (cal_done)
+  );
+
+  always_comb begin
+    if (force_en)
+      dout = {!force_cal, !force_cal, 1'b0, 1'b0, force_cal, keep_word ? trim : code};
+    else
+      dout = {cal_done, strobe_en, int_reset, ota_reset, cal, trim};
+  end
+
+endmodule

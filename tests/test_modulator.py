@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+from kauvet import modulator
+from kauvet.measure import MeasureError
+
+TCLK = 4e-6
+VDD = 1.8
+
+
+def synthetic(code=0b101101, bits_high_share=0.75, out1_excursion=0.3):
+    """A waveform table with a known calibration time, held code, bit pattern and swing."""
+    time = np.arange(0, 400 * TCLK, TCLK / 40)
+    ramp = 10e-6
+    vdd = np.clip(time / ramp, 0, 1) * VDD
+    clock = np.where((time >= ramp) & (((time - ramp) % TCLK) < TCLK / 2), VDD, 0.0)
+    release = ramp + 4 * TCLK
+    done = release + 76 * TCLK + TCLK / 8
+    table = {
+        "time": time,
+        "v(vdd)": vdd,
+        "v(clk)": clock,
+        "v(rst_n)": np.where(time > release, VDD, 0.0),
+        "v(cal_done)": np.where(time > done, VDD, 0.0),
+        "v(vrefp)": np.full_like(time, 1.35),
+        "v(vrefn)": np.full_like(time, 0.45),
+        "v(xk.vcmo)": vdd / 2,
+    }
+    # bitstream: three ones in every four clocks, changing at the falling clock edge
+    cycle = np.floor((time - ramp - TCLK / 2) / TCLK).astype(int)
+    pattern = np.where(cycle % 4 < 4 * bits_high_share, VDD, 0.0)
+    table["v(bitstream)"] = pattern
+    for bit in range(6):
+        table[f"v(xk.trim{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    common = vdd / 2 + 0.2 * np.exp(-time / 20e-6)
+    wiggle = out1_excursion * np.sin(2 * np.pi * time / (50 * TCLK)) * (time > done)
+    table["v(xk.out1p)"] = common + wiggle
+    table["v(xk.out1n)"] = common - wiggle
+    table["v(xk.out2p)"] = common
+    table["v(xk.out2n)"] = common
+    return table
+
+
+def test_known_figures():
+    table = synthetic()
+    assert modulator.cal_clocks(table, TCLK) == pytest.approx(76.125, abs=0.05)
+    assert modulator.held_code(table) == 0b101101
+    # mean 0.5 of +/-1 bits times 0.9 V is 0.45 V, against a 0.4 V input
+    assert modulator.convert_error_mv(table, TCLK, 0.4) == pytest.approx(50, abs=0.01)
+    assert modulator.convert_error_mv(table, TCLK, 0.45) == pytest.approx(0, abs=0.01)
+    assert modulator.out1_peak_mv(table) == pytest.approx(300, rel=0.01)
+    # the common mode decays from 200 mV above target, inside 50 mV after 20 us ln 4
+    expected = (20e-6 * np.log(4) - 10e-6) / TCLK
+    assert modulator.startup_clocks(table, TCLK) == pytest.approx(expected, abs=0.05)
+
+
+def test_code_bit_order():
+    assert modulator.held_code(synthetic(code=0b000001)) == 1
+    assert modulator.held_code(synthetic(code=0b100000)) == 32
+
+
+def test_figures_are_independent():
+    table = synthetic()
+    del table["v(xk.trim3)"]
+    table["v(cal_done)"] = np.zeros_like(table["time"])
+    found, failed = modulator.figures(table, TCLK, 0.4)
+    assert "held_code" in failed and "convert_error_mv" in failed and "cal_clocks" in failed
+    assert "startup_clocks" in found
+
+
+def test_short_record_fails():
+    table = synthetic()
+    with pytest.raises(MeasureError):
+        modulator.convert_error_mv(table, TCLK, 0.4, cycles=400)

@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from kauvet import offset
+from kauvet.measure import MeasureError
+
+
+def servo_trace(levels_mv):
+    time = np.arange(0, offset.START + 4 * offset.SEGMENT, offset.TCLK / 20)
+    servo = np.zeros_like(time)
+    for index, level in enumerate(levels_mv):
+        begin = offset.START + index * offset.SEGMENT
+        servo[time >= begin] = -level * 1e-3
+    return time, servo
+
+
+def test_offsets_per_code():
+    time, servo = servo_trace([0.2, -1.5, -8.0, 7.0])
+    found = offset.segment_offsets_mv(time, servo)
+    assert found["held"] == pytest.approx(0.2)
+    assert found["mid"] == pytest.approx(-1.5)
+    figures = offset.figures(found)
+    assert figures["trimmed_mv"] == pytest.approx(0.2)
+    assert figures["untrimmed_mv"] == pytest.approx(-1.5)
+    assert figures["trim_half_range_mv"] == pytest.approx(7.5)
+
+
+def test_trimmed_is_a_magnitude_and_range_order_free():
+    time, servo = servo_trace([-0.3, 1.0, 7.0, -8.0])
+    figures = offset.figures(offset.segment_offsets_mv(time, servo))
+    assert figures["trimmed_mv"] == pytest.approx(0.3)
+    assert figures["trim_half_range_mv"] == pytest.approx(7.5)
+
+
+def test_short_trace_fails():
+    time, servo = servo_trace([0.2, -1.5, -8.0, 7.0])
+    keep = time < offset.START + 2.5 * offset.SEGMENT
+    with pytest.raises(MeasureError):
+        offset.segment_offsets_mv(time[keep], servo[keep])
+
+
+def test_code_from_levels_msb_first():
+    assert offset.code_from_levels([1.8, 0, 0, 0, 0, 0], 1.8) == 32
+    assert offset.code_from_levels([0, 0, 0, 0, 0, 1.8], 1.8) == 1
+    assert offset.code_from_levels([1.62] * 6, 1.62) == 63
+
+
+def test_code_from_levels_rejects_unread_or_middle_levels():
+    with pytest.raises(ValueError):
+        offset.code_from_levels([-1.0, 0, 0, 0, 0, 0], 1.8)
+    with pytest.raises(ValueError):
+        offset.code_from_levels([0.9, 0, 0, 0, 0, 0], 1.8)
+    with pytest.raises(ValueError):
+        offset.code_from_levels([0, 0, 0], 1.8)
