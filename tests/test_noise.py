@@ -25,11 +25,34 @@ def test_band_outside_spectrum_fails():
 
 
 def test_noise_bandwidth_of_one_pole():
-    frequency = np.linspace(0, 1e9, 2_000_001)
+    frequency = np.geomspace(0.1, 1e9, 400)
     gain = 2.0 / (1 + 1j * frequency / 1e6)
-    assert noise.noise_bandwidth(frequency, gain) == pytest.approx(np.pi / 2 * 1e6, rel=0.01)
+    assert noise.noise_bandwidth(frequency, gain, 250) == pytest.approx(np.pi / 2 * 1e6, rel=0.01)
+    slower = 2.0 / (1 + 1j * frequency / 0.5e6)
+    assert noise.noise_bandwidth(frequency, slower, 250) == pytest.approx(np.pi / 4 * 1e6, rel=0.01)
+
+
+def test_noise_bandwidth_ignores_hold_and_feedthrough():
+    # a low-frequency rise from the bench's holds and a feedthrough floor far above the pole
+    frequency = np.geomspace(0.1, 1e9, 400)
+    gain = 1.25 / (1 + 1j * frequency / 4e6) * (1 + 0.2 / (1 + frequency / 0.3)) + 0.3 * (frequency > 5e7)
+    assert noise.noise_bandwidth(frequency, gain, 250) == pytest.approx(np.pi / 2 * 4e6, rel=0.02)
+
+
+def test_noise_bandwidth_fails_on_bad_response():
+    frequency = np.geomspace(0.1, 1e9, 400)
+    flat = np.full(frequency.shape, 1.25, dtype=complex)
     with pytest.raises(ValueError):
-        noise.noise_bandwidth(frequency[:10], gain[:10])
+        noise.noise_bandwidth(frequency, flat, 250)
+    gain = 2.0 / (1 + 1j * frequency / 1e6)
+    with pytest.raises(ValueError):
+        noise.noise_bandwidth(frequency[:10], gain, 250)
+    with pytest.raises(ValueError):
+        noise.noise_bandwidth(frequency[::-1], gain[::-1], 250)
+    with pytest.raises(ValueError):
+        noise.noise_bandwidth(frequency, gain * np.nan, 250)
+    with pytest.raises(ValueError):
+        noise.noise_bandwidth(frequency, gain, 1e10)
 
 
 def test_ktc_of_four_picofarads():
