@@ -63,15 +63,16 @@ row says so and the part stands in ``signoff/pending``.
      - serious
      - 24 uA tail, 12 uA per input device, about 310 uS at 70 C. Each folding source
        carries the whole tail. Budgets were derived again from there.
-     - OTA1 block simulation, ``noise`` bench.
+     - ``noise`` bench, whose thermal part follows from the gm reached; ``ota1_loop``
+       (gain and unity-gain frequency).
    * - R7
      - Three whole-circuit transients in series per corner exceed the run time-out and the
        CI budget.
      - serious
      - The model-agreement row runs one input level per run, with the trim word forced.
        Each bench sets ``minutes`` from its measured time.
-     - CI wall time and the bench times recorded in ``runs/``; ``model_agreement`` is not
-       built yet.
+     - The bench times and seconds per clock in ``doc/runs.md`` and the CI wall time;
+       ``model_agreement`` is not built yet.
    * - R8
      - Stability shown only in phase 2 hides phase 1, where the feedback factor is near
        one and the load is light, so the margin falls by 20 to 30 degrees.

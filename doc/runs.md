@@ -1,0 +1,31 @@
+# Run record
+
+Each figure in the README and the datasheet names one of these runs. All ran on the schematic
+(no block is drawn yet), on this machine with 8 cores, at commit 3846ab1 (the circuits, benches
+and logic are those of that commit; later commits change documents and bench time-outs only).
+Each run used one thread per ngspice process and the fixed seeds that `signoff` gives.
+Wall times are for one run alone unless the row says otherwise.
+
+| Run | Command (from the project root) | Wall time | Note |
+|---|---|---|---|
+| S1 | `signoff sim signoff/kauvet.toml modulator --corner ff_hot --samples 0` | 8.2 min | 344 clocks, 1.43 s per clock |
+| S2 | `signoff sim signoff/kauvet.toml modulator --corner ss_cold --samples 0` | 7.5 min | 1.30 s per clock |
+| S3 | `signoff sim signoff/kauvet.toml modulator --corner tt --samples 0` | 6.6 min | 1.15 s per clock; `doc/modulator_tt.png` is drawn from it |
+| S4 | `signoff sim signoff/kauvet.toml offset --corner tt --samples 16` | 10.2 min | 17 runs, 8 at a time, 3.2 to 4.5 min each |
+| S5 | `signoff sim signoff/kauvet.toml offset --corner ss_cold --samples 0` | 2.8 min | |
+| S6 | `signoff sim signoff/kauvet.toml offset --corner ff_hot --samples 0` | 2.5 min | |
+| S7 | `signoff sim signoff/kauvet.toml noise --corner C`, C = tt, ss_cold, ff_hot | 4.4 s each | |
+| S8 | `signoff sim signoff/kauvet.toml ota1_loop --corner C`, C = tt, ss_cold, ff_hot | 26 s (tt) | |
+| S9 | `signoff sim signoff/kauvet.toml ota2_loop --corner C`, C = tt, ss_cold, ff_hot | 7 s (tt) | |
+| S10 | `signoff sim signoff/kauvet.toml logic_bench`, then `logic_reset` and `capmatch` | seconds | capmatch fails on the schematic, as it must |
+
+## Against the plan's CPU budget
+
+The plan allowed 12 minutes for one whole-modulator transient. The modulator bench takes 6.6 to
+8.2 minutes for 344 clocks, 1.15 to 1.43 s per clock, with a 100 ns maximum step, so each
+corner fits. Its time-out (`minutes` in `signoff/kauvet.toml`) is 18, about twice the slowest
+corner. The offset bench (calibration, then 120 clocks at four trim settings) takes 2.5 to
+3.2 minutes alone; its time-out is 8, twice its time when eight runs share the machine.
+
+The whole of CI (`.ci/run`, with `signoff run` and its two faults) is far longer than the
+specification's aim of 30 minutes; its wall time is given in the README once measured.
