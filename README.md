@@ -67,7 +67,8 @@ The tests (pytest, then sign-off of every configuration, then the open items):
     make test
 
 `.ci/run` makes a virtual environment in `.venv`, installs the Python packages, builds the
-d_cosim libraries from source and runs `make test`.
+d_cosim libraries from source and runs `make test`. On a clean clone with an empty HOME it
+took 12.7 minutes on 8 cores and ended SIGNOFF OPEN (run C1 in doc/runs.md).
 
 ## Tools
 

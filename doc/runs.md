@@ -1,8 +1,9 @@
 # Run record
 
 Each figure in the README and the datasheet names one of these runs. All ran on the schematic
-(no block is drawn yet), on this machine with 8 cores, at commit 3846ab1 (the circuits, benches
-and logic are those of that commit; later commits change documents and bench time-outs only).
+(no block is drawn yet), on this machine with 8 cores: runs S1 to S10 at commit 3846ab1 and C1
+at 6d31a1f. Later commits than 3846ab1 change documents, the open items and bench time-outs
+only, so the circuits, benches and logic are the same in all of them.
 Each run used one thread per ngspice process and the fixed seeds that `signoff` gives.
 Wall times are for one run alone unless the row says otherwise.
 
@@ -18,6 +19,7 @@ Wall times are for one run alone unless the row says otherwise.
 | S8 | `signoff sim signoff/kauvet.toml ota1_loop --corner C`, C = tt, ss_cold, ff_hot | 26 s (tt) | |
 | S9 | `signoff sim signoff/kauvet.toml ota2_loop --corner C`, C = tt, ss_cold, ff_hot | 7 s (tt) | |
 | S10 | `signoff sim signoff/kauvet.toml logic_bench`, then `logic_reset` and `capmatch` | seconds | capmatch fails on the schematic, as it must |
+| C1 | `HOME= CI=true bash .ci/run` in a fresh clone of commit 6d31a1f | 12.7 min | SIGNOFF OPEN, exit 0; the least and worst figure of each row in its table match S1 to S10; spec 9.4 min, faults 2.7 min |
 
 ## Against the plan's CPU budget
 
@@ -27,5 +29,6 @@ corner fits. Its time-out (`minutes` in `signoff/kauvet.toml`) is 18, about twic
 corner. The offset bench (calibration, then 120 clocks at four trim settings) takes 2.5 to
 3.2 minutes alone; its time-out is 8, twice its time when eight runs share the machine.
 
-The whole of CI (`.ci/run`, with `signoff run` and its two faults) is far longer than the
-specification's aim of 30 minutes; its wall time is given in the README once measured.
+The whole of CI (run C1: install, build, pytest, `signoff run` with every corner, the
+16-sample mismatch run and both planted faults) took 12.7 minutes, inside the specification's
+aim of 30 minutes.
