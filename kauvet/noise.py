@@ -3,8 +3,7 @@
 ngspice has no periodic noise analysis, so the figure is an estimate: the OTA's
 input-referred spectrum from .noise integrated over the band, its white floor
 folded by the ratio of the loop's noise bandwidth (that of its dominant pole) to
-fs/2, and the sampled kT/C
-noise of the input capacitors, 4kT/(Cs OSR).
+fs/2, and the sampled kT/C noise of the input capacitors, 4kT/(Cs OSR).
 """
 import numpy as np
 
