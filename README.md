@@ -34,10 +34,10 @@ not built, stands in `signoff/pending` with its reason.
 | startup: both OTA output common modes within 50 mV | at most 32 clocks | 6.95 | 6.95 | 336 | S1 to S3 | missed at ff_hot |
 | held_code (modulator), out1_peak_mv | no limit | 32, 373 | 31, 372 | 31, 400 | S1 to S3 | printed |
 | offset_trimmed | at most 0.5 mV | 0.0008 | 0.265 | 0.300 | S4 to S6 | met |
-| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.372 | | | S4 | met |
-| offset_untrimmed_sigma (stretch) | no limit | 0.746 mV | | | S4 | printed |
-| trim_half_range (stretch), mean of 16 | no limit | 9.37 mV | 8.76 | 9.74 | S4 to S6 | printed |
-| goal trim_cover_sigma | at least 4 | 12.6 | | | S4 | met |
+| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.321 | | | S4 | met |
+| offset_untrimmed_sigma (stretch) | no limit | 0.686 mV | | | S4 | printed |
+| trim_half_range (stretch), mean of 16 | no limit | 9.34 mV | 8.76 | 9.74 | S4 to S6 | printed |
+| goal trim_cover_sigma | at least 4 | 13.6 | | | S4 | met |
 | noise, in band | at most 12 uVrms | 6.00 | 5.57 | 6.52 | S7 | met |
 | noise_stretch (stretch) | at most 8 uVrms | 6.00 | 5.57 | 6.52 | S7 | met |
 | pm_ota1 | at least 60 deg | 76.6 | 76.9 | 76.2 | S8 | met |

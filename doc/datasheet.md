@@ -53,9 +53,9 @@ resistance and capacitance), ff_hot (ff, 1.98 V, 70 C, low resistance and capaci
 | Supply power | converting | 151 uW | 135 uW | 169 uW | 250 uW max at tt | S1 to S3 |
 | Start-up | both output common modes within 50 mV | 6.95 clocks | 6.95 | 336 | 32 max | S1 to S3 |
 | Trimmed offset | held word, DC bench | 0.0008 mV | 0.265 mV | 0.300 mV | 0.5 mV max | S4 to S6 |
-| Trimmed offset, mismatch | 16 fixed seeds at tt | worst 0.372 mV | | | 0.5 mV max | S4 |
-| Untrimmed offset sigma | code 32, 16 seeds | 0.746 mV | | | | S4 |
-| Trim half range | codes 0 to 63 | 9.37 mV (mean of 16) | 8.76 mV | 9.74 mV | | S4 to S6 |
+| Trimmed offset, mismatch | 16 fixed seeds at tt | worst 0.321 mV | | | 0.5 mV max | S4 |
+| Untrimmed offset sigma | code 32, 16 seeds | 0.686 mV | | | | S4 |
+| Trim half range | codes 0 to 63 | 9.34 mV (mean of 16) | 8.76 mV | 9.74 mV | | S4 to S6 |
 | Input-referred noise | 0.5 to 250 Hz, estimate | 6.00 uVrms | 5.57 uVrms | 6.52 uVrms | 12 uVrms max | S7 |
 | OTA1 phase margin | worse of both phases | 76.6 deg | 76.9 | 76.2 | 60 min | S8 |
 | OTA1 common-mode phase margin | worst of three configurations | 75.0 deg | 72.2 | 75.9 | 45 min | S8 |
