@@ -22,38 +22,41 @@ of its first amplifier at every power-up by a SAR search through a 6-bit current
 ## Results
 
 All figures come from the schematic (no block is drawn yet), with every block as transistors and
-`cal_sar` running through d_cosim in the modulator and offset benches. The run column names
-the run in [doc/runs.md](doc/runs.md). A row missed at any corner, and every row whose part is
-not built, stands in `signoff/pending` with its reason.
+`cal_sar` running through d_cosim in the modulator and offset benches. They are those of run C2
+in [doc/runs.md](doc/runs.md), the whole of CI at one commit. A row missed at any corner, and
+every row whose part is not built, stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run | Status |
-|---|---|---|---|---|---|---|
-| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 6.05 | 6.32 | 15.0 | S1 to S3 | missed at ff_hot |
-| cal_clocks: reset release to cal_done | at most 96 clocks | 75.75 | 75.75 | 75.75 | S1 to S3 | met |
-| power while converting | at most 250 uW (tt) | 151 | 135 | 169 | S1 to S3 | met |
-| startup: both OTA output common modes within 50 mV | at most 32 clocks | 6.95 | 6.95 | 336 | S1 to S3 | missed at ff_hot |
-| held_code (modulator), out1_peak_mv | no limit | 32, 373 | 31, 372 | 31, 400 | S1 to S3 | printed |
-| offset_trimmed | at most 0.5 mV | 0.0008 | 0.265 | 0.300 | S4 to S6 | met |
-| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.321 | | | S4 | met |
-| offset_untrimmed_sigma (stretch) | no limit | 0.686 mV | | | S4 | printed |
-| trim_half_range (stretch), mean of 16 | no limit | 9.34 mV | 8.76 | 9.74 | S4 to S6 | printed |
-| goal trim_cover_sigma | at least 4 | 13.6 | | | S4 | met |
-| noise, in band | at most 12 uVrms | 6.00 | 5.57 | 6.52 | S7 | met |
-| noise_stretch (stretch) | at most 8 uVrms | 6.00 | 5.57 | 6.52 | S7 | met |
-| pm_ota1 | at least 60 deg | 76.6 | 76.9 | 76.2 | S8 | met |
-| pm_cm_ota1 | at least 45 deg | 75.0 | 72.2 | 75.9 | S8 | met |
-| pm_ota2 | at least 60 deg | 81.3 | 81.4 | 81.2 | S9 | met |
-| pm_cm_ota2 | at least 45 deg | 83.6 | 85.1 | 84.0 | S9 | met |
-| logic_bench: failed checks | at most 0 | 0 | | | S10 | met |
-| logic_reset: unknown outputs | at most 0 | 0 | | | S10 | met |
-| cap_match_in, _fold, _out | at most 1 % | | | | S10 | not measured: the core is not drawn |
-| sndr, model_agreement | | | | | | not built: the model |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | not built: the logic's flow |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 6.16 | 6.13 | 7.75 | met; ff_hot carries 11 mV of circuit error (below) |
+| cal_clocks: reset release to cal_done | at most 96 clocks | 75.75 | 75.75 | 75.75 | met |
+| power while converting | at most 250 uW (tt) | 151 | 135 | 169 | met |
+| startup: both OTA output common modes within 50 mV | at most 32 clocks | 6.95 | 6.95 | 344 | missed at ff_hot |
+| held_code (modulator), out1_peak_mv | no limit | 32, 374 | 31, 369 | 31, 375 | printed |
+| offset_trimmed | at most 0.5 mV | 0.0008 | 0.265 | 0.300 | met |
+| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.321 | | | met |
+| offset_untrimmed_sigma (stretch) | no limit | 0.686 mV | | | printed |
+| trim_half_range (stretch), mean of 16 at tt | no limit | 9.34 mV | 8.76 | 9.74 | printed |
+| goal trim_cover_sigma | at least 4 | 13.6 | | | met |
+| noise, in band | at most 12 uVrms | 6.00 | 5.57 | 6.52 | met |
+| noise_stretch (stretch) | at most 8 uVrms | 6.00 | 5.57 | 6.52 | met |
+| pm_ota1 | at least 60 deg | 76.6 | 76.9 | 76.2 | met |
+| pm_cm_ota1 | at least 45 deg | 75.0 | 72.2 | 75.9 | met |
+| pm_ota2 | at least 60 deg | 81.3 | 81.4 | 81.2 | met |
+| pm_cm_ota2 | at least 45 deg | 83.6 | 85.1 | 84.0 | met |
+| logic_bench: failed checks | at most 0 | 0 | | | met |
+| logic_reset: unknown outputs | at most 0 | 0 | | | met |
+| cap_match_in, _fold, _out | at most 1 % | | | | not measured: the core is not drawn |
+| sndr, model_agreement | | | | | not built: the model |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built: the logic's flow |
 
 ![bitstream and both integrator outputs at tt](doc/modulator_tt.png)
 
-The plot is from run S3. How much of the ff_hot conversion error is the end state of the
-256-cycle window, and how much is circuit error, is in doc/failures/ff-hot-incomplete-steps.md.
+The plot is drawn from run C2's waveform at tt. At ff_hot OTA1 does not complete large steps:
+integrator 1's DAC step reads 3% short, worth about 11 mV of conversion error, and the start-up
+figure misses. The conversion row is met there only because the 256-cycle window happened to
+end where it takes 3.3 mV back; at an earlier commit the same circuit error gave 15.0 mV. See
+doc/failures/ff-hot-incomplete-steps.md.
 
 ## Commands
 
@@ -67,8 +70,9 @@ The tests (pytest, then sign-off of every configuration, then the open items):
     make test
 
 `.ci/run` makes a virtual environment in `.venv`, installs the Python packages, builds the
-d_cosim libraries from source and runs `make test`. On a clean clone with an empty HOME it
-took 12.7 minutes on 8 cores and ended SIGNOFF OPEN (run C1 in doc/runs.md).
+d_cosim libraries from source and runs `make test`. On a clean clone on 8 cores it took 12.7
+minutes with an empty HOME (run C1 in doc/runs.md) and 14.3 minutes in run C2, and both ended
+SIGNOFF OPEN.
 
 ## Tools
 

@@ -42,26 +42,26 @@ reset both integrators with the loop closed, and cal_done rises 76 clocks after 
 ## Results
 
 All figures are from simulations of the schematic with every block as transistors and the
-calibration logic running through d_cosim; none is from a drawn or extracted layout yet. Each
-names its run in `doc/runs.md`. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
+calibration logic running through d_cosim; none is from a drawn or extracted layout yet. All
+are from run C2 in `doc/runs.md`, the whole of CI at one commit. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high
 resistance and capacitance), ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance).
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Limit | Run |
-|---|---|---|---|---|---|---|
-| Conversion error | +0.4 V, 256-cycle bitstream mean | 6.05 mV | 6.32 mV | 15.0 mV | 14.4 mV max | S1 to S3 |
-| Calibration time | reset release to cal_done | 75.75 clocks | 75.75 | 75.75 | 96 max | S1 to S3 |
-| Supply power | converting | 151 uW | 135 uW | 169 uW | 250 uW max at tt | S1 to S3 |
-| Start-up | both output common modes within 50 mV | 6.95 clocks | 6.95 | 336 | 32 max | S1 to S3 |
-| Trimmed offset | held word, DC bench | 0.0008 mV | 0.265 mV | 0.300 mV | 0.5 mV max | S4 to S6 |
-| Trimmed offset, mismatch | 16 fixed seeds at tt | worst 0.321 mV | | | 0.5 mV max | S4 |
-| Untrimmed offset sigma | code 32, 16 seeds | 0.686 mV | | | | S4 |
-| Trim half range | codes 0 to 63 | 9.34 mV (mean of 16) | 8.76 mV | 9.74 mV | | S4 to S6 |
-| Input-referred noise | 0.5 to 250 Hz, estimate | 6.00 uVrms | 5.57 uVrms | 6.52 uVrms | 12 uVrms max | S7 |
-| OTA1 phase margin | worse of both phases | 76.6 deg | 76.9 | 76.2 | 60 min | S8 |
-| OTA1 common-mode phase margin | worst of three configurations | 75.0 deg | 72.2 | 75.9 | 45 min | S8 |
-| OTA2 phase margin | worse of both phases | 81.3 deg | 81.4 | 81.2 | 60 min | S9 |
-| OTA2 common-mode phase margin | worse of both phases | 83.6 deg | 85.1 | 84.0 | 45 min | S9 |
-| OTA1 output swing | largest excursion from VCMO, converting | 373 mV | 372 mV | 400 mV | | S1 to S3 |
+| Parameter | Condition | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Conversion error | +0.4 V, 256-cycle bitstream mean | 6.16 mV | 6.13 mV | 7.75 mV | 14.4 mV max |
+| Calibration time | reset release to cal_done | 75.75 clocks | 75.75 | 75.75 | 96 max |
+| Supply power | converting | 151 uW | 135 uW | 169 uW | 250 uW max at tt |
+| Start-up | both output common modes within 50 mV | 6.95 clocks | 6.95 | 344 | 32 max |
+| Trimmed offset | held word, DC bench | 0.0008 mV | 0.265 mV | 0.300 mV | 0.5 mV max |
+| Trimmed offset, mismatch | 16 fixed seeds at tt | worst 0.321 mV | | | 0.5 mV max |
+| Untrimmed offset sigma | code 32, 16 seeds | 0.686 mV | | | |
+| Trim half range | codes 0 to 63 | 9.34 mV (mean of 16) | 8.76 mV | 9.74 mV | |
+| Input-referred noise | 0.5 to 250 Hz, estimate | 6.00 uVrms | 5.57 uVrms | 6.52 uVrms | 12 uVrms max |
+| OTA1 phase margin | worse of both phases | 76.6 deg | 76.9 | 76.2 | 60 min |
+| OTA1 common-mode phase margin | worst of three configurations | 75.0 deg | 72.2 | 75.9 | 45 min |
+| OTA2 phase margin | worse of both phases | 81.3 deg | 81.4 | 81.2 | 60 min |
+| OTA2 common-mode phase margin | worse of both phases | 83.6 deg | 85.1 | 84.0 | 45 min |
+| OTA1 output swing | largest excursion from VCMO, converting | 374 mV | 369 mV | 375 mV | |
 
 The noise figure is an estimate (ngspice has no periodic noise analysis): the input-referred
 spectrum of OTA1 in its integrating phase over the band, plus its white floor folded by the
@@ -69,10 +69,12 @@ ratio of the loop's dominant-pole noise bandwidth to fs/2, plus 4kT/(Cs1 OSR).
 
 ## Known limits
 
-- At ff_hot the conversion error (15.0 mV) and the start-up figure (336 clocks) miss their
-  limits; OTA1 does not complete large phase-2 steps there, which fits integrator 1's DAC step
-  reading 3% short, and its output common mode stands up to 130 mV high in the next phase 1. See
-  `doc/failures/ff-hot-incomplete-steps.md`. Both stand in `signoff/pending`.
+- At ff_hot OTA1 does not complete large phase-2 steps. Integrator 1's DAC step reads 3% short,
+  about 11 mV of conversion error: the 7.75 mV above is met only because the 256-cycle window
+  ends where it takes 3.3 mV back, and at an earlier commit the same error gave 15.0 mV, over
+  the limit. OTA1's output common mode stands up to 130 mV high in the next phase 1, so the
+  start-up figure (344 clocks) misses and stands in `signoff/pending`. See
+  `doc/failures/ff-hot-incomplete-steps.md`.
 - At ss_cold and ff_hot the calibration holds code 31 where the untrimmed offset (-0.014 and
   -0.010 mV) lies nearest code 32. The first decision meets a residual of about 0.01 mV,
   which four clocks of open-loop gain make only a few millivolts at the comparator, so it can
