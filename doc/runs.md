@@ -10,7 +10,7 @@ without mismatch it moved the offset bench's figures only in far digits (0.00078
 0.00078894 mV at tt), but it changed the modulator's bitstream: conversion error 6.05, 6.32
 and 15.0 mV at tt, ss_cold and ff_hot in S1 to S3 became 6.16, 6.13 and 7.75 mV in C2, and
 start-up at ff_hot 336 clocks became 344. The figures of all other benches in C2 equal those
-of S5 to S10.
+of S4 to S10, S4 as made again at 2a7eba4.
 Each run used one thread per ngspice process and the fixed seeds that `signoff` gives.
 Wall times are for one run alone unless the row says otherwise.
 
