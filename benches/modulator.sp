@@ -1,4 +1,5 @@
 Kauvet modulator: whole circuit, calibration then a +0.4 V conversion
+.include $ROOT/circuits/kauvet_analog.spice
 .include $ROOT/circuits/kauvet.spice
 
 .param tclk=3.90625u tramp=10u vin=0.4
@@ -30,9 +31,10 @@ xk vdd 0 inp inn vrefp vrefn iref clk rst_n bitstream cal_done kauvet
 Cbit bitstream 0 50f
 Cdone cal_done 0 50f
 
+
 .save v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn)
-.save v(xk.out1p) v(xk.out1n) v(xk.out2p) v(xk.out2n) v(xk.vcmo)
-.save v(xk.trim5) v(xk.trim4) v(xk.trim3) v(xk.trim2) v(xk.trim1) v(xk.trim0)
+.save v(xk.xa.out1p) v(xk.xa.out1n) v(xk.xa.out2p) v(xk.xa.out2n) v(xk.xa.vcmo)
+.save v(xk.xa.trim5) v(xk.xa.trim4) v(xk.xa.trim3) v(xk.xa.trim2) v(xk.xa.trim1) v(xk.xa.trim0)
 .save i(vsupply)
 .tran 100n {tstop}
 
@@ -43,9 +45,9 @@ meas tran supply_current avg i(vsupply) from=416.25u to=1353.75u
 meas tran supply_voltage avg v(vdd) from=416.25u to=1353.75u
 let power = -supply_current*supply_voltage*1e6
 echo "power_uw = $&power"
-linearize v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn) v(xk.out1p) v(xk.out1n) v(xk.out2p) v(xk.out2n) v(xk.vcmo) v(xk.trim5) v(xk.trim4) v(xk.trim3) v(xk.trim2) v(xk.trim1) v(xk.trim0)
+linearize v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn) v(xk.xa.out1p) v(xk.xa.out1n) v(xk.xa.out2p) v(xk.xa.out2n) v(xk.xa.vcmo) v(xk.xa.trim5) v(xk.xa.trim4) v(xk.xa.trim3) v(xk.xa.trim2) v(xk.xa.trim1) v(xk.xa.trim0)
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.dat v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn) v(xk.out1p) v(xk.out1n) v(xk.out2p) v(xk.out2n) v(xk.vcmo) v(xk.trim5) v(xk.trim4) v(xk.trim3) v(xk.trim2) v(xk.trim1) v(xk.trim0)
+wrdata modulator.dat v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn) v(xk.xa.out1p) v(xk.xa.out1n) v(xk.xa.out2p) v(xk.xa.out2n) v(xk.xa.vcmo) v(xk.xa.trim5) v(xk.xa.trim4) v(xk.xa.trim3) v(xk.xa.trim2) v(xk.xa.trim1) v(xk.xa.trim0)
 .endc
 .end

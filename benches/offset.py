@@ -31,9 +31,9 @@ try:
     if done > offset.START:
         raise ValueError(f"calibration ended at {done * 1e6:.1f} us, after the bench took over")
     read_at = offset.START + offset.SEGMENT - offset.TCLK
-    code = offset.code_from_levels([float(np.interp(read_at, time, table[f"v(trim{bit})"]))
+    code = offset.code_from_levels([float(np.interp(read_at, time, table[f"v(xa.trim{bit})"]))
                                     for bit in range(5, -1, -1)], supply)
-    results = offset.figures(offset.segment_offsets_mv(time, table["v(servo)"]))
+    results = offset.figures(offset.segment_offsets_mv(time, table["gates"]))
 except ValueError as error:
     sys.exit(f"offset: {error}")
 print(f"held_code = {code:.0f}")

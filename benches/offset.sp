@@ -1,6 +1,7 @@
 Kauvet offset: the product's calibration, then OTA1's offset at the held, mid-scale and end codes
 .include HEADER
 .include NETLIST
+.include ROOT/circuits/kauvet_analog.spice
 
 .param tclk=3.90625u tramp=10u
 .param trst={tramp+4.25*tclk}
@@ -23,17 +24,11 @@ Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
 Rrst rst_s rst_n 50
 
-* the modulator around OTA1, as in the top level
-xbias vdd 0 iref vbn vbnc vbp vbpc vcmo bias
-xclock vdd 0 clk q cal strobe_en phi1 phi2 s1 s1d s1db s2 s2d s2db dacp dacpb dacn dacnb strobe clockgen
-xint1 vdd 0 inp inn vrefp vrefn vrefn x1p x1n out1p out1n s1 s1d s1db s2 s2d s2db
-+ dacp dacpb dacn dacnb cal ota_reset int_reset integrator1
-xota1 vdd 0 g1p x1n out1p out1n vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 ota1
-xint2 vdd 0 out1p out1n vrefp vrefn vrefn vcmo x2p x2n out2p out2n s1 s1d s1db s2 s2d s2db
-+ dacp dacpb dacn dacnb int_reset integrator2
-xota2 vdd 0 x2p x2n out2p out2n vcmo vbn vbnc vbp vbpc phi1 phi2 ota2
-xmux vdd 0 cal out1p out1n out2p out2n cmpp cmpn calmux
-xcmp vdd 0 cmpp cmpn strobe q qb comparator
+* the product's analog top level, with OTA1's gates reached by the servo below
+xa vdd 0 inp inn vrefp vrefn iref clk bitstream cal_done q
++ cal_a ota_reset_a int_reset_a strobe_en_a cal_done_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a
++ kauvet_analog
+Cbit bitstream 0 50f
 
 * logic: the product's cal_sar through the bench wrapper, which from tforce on holds cal and
 * the trim word: first the word the search found, then codes 32, 0 and 63
@@ -51,34 +46,28 @@ asar [force_d hold_cal_d keep_d code5_d code4_d code3_d code2_d code1_d code0_d 
 + [cal_done_d strobe_en_d int_reset_d ota_reset_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] offset_sar
 aout [cal_done_d strobe_en_d int_reset_d ota_reset_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
 + [cal_done_a strobe_en_a int_reset_a ota_reset_a cal_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a] offset_out
-xbuf1 vdd 0 cal_a cal logicbuf
-xbuf2 vdd 0 ota_reset_a ota_reset logicbuf
-xbuf3 vdd 0 int_reset_a int_reset logicbuf
-xbuf4 vdd 0 strobe_en_a strobe_en logicbuf
-xbuf5 vdd 0 trim5_a trim5 logicbuf
-xbuf6 vdd 0 trim4_a trim4 logicbuf
-xbuf7 vdd 0 trim3_a trim3 logicbuf
-xbuf8 vdd 0 trim2_a trim2 logicbuf
-xbuf9 vdd 0 trim1_a trim1 logicbuf
-xbuf10 vdd 0 trim0_a trim0 logicbuf
-xbuf11 vdd 0 cal_done_a cal_done logicbuf
 Cdone cal_done 0 50f
 
-* nulling servo, a bench instrument: from tforce it integrates OTA1's output and adds the result
-* in series with OTA1's positive input; the cubic term speeds it up while the output is saturated
-Bservo g1p x1p V=v(servo)
-Bintegrate servo 0 I=1e-7*(v(force_a) > {0.5*vdd} ? 1 : 0)*(v(out1p,out1n)+10*v(out1p,out1n)^3)
+* nulling servo, a bench instrument: from tforce it integrates OTA1's output and drives opposite
+* currents into OTA1's gates, which the calibration switches tie to VCMI. The offset is read as
+* the gate voltage difference, so the switches' resistance does not enter it. The cubic term
+* speeds the servo up while the output is saturated.
+Bintegrate servo 0 I=1e-7*(v(force_a) > {0.5*vdd} ? 1 : 0)*(v(xa.out1p,xa.out1n)+10*v(xa.out1p,xa.out1n)^3)
 Cintegrate servo 0 1n
 Rintegrate servo 0 1e12 noisy=0
+Bgatep 0 xa.x1p I=v(servo)/4e3
+Bgaten 0 xa.x1n I=-v(servo)/4e3
 
-.save v(servo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(vdd)
+
+.save v(servo) v(xa.x1p) v(xa.x1n) v(xa.trim5) v(xa.trim4) v(xa.trim3) v(xa.trim2) v(xa.trim1) v(xa.trim0) v(cal_done) v(vdd)
 .tran 100n TEND
 
 .control
 run
-linearize v(servo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done)
+let gates = v(xa.x1p) - v(xa.x1n)
+linearize gates v(xa.trim5) v(xa.trim4) v(xa.trim3) v(xa.trim2) v(xa.trim1) v(xa.trim0) v(cal_done)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.dat v(servo) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done)
+wrdata offset.dat gates v(xa.trim5) v(xa.trim4) v(xa.trim3) v(xa.trim2) v(xa.trim1) v(xa.trim0) v(cal_done)
 .endc
 .end

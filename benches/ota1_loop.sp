@@ -9,15 +9,17 @@ Vcmi vcmi 0 {vcmi}
 Vtrim5 trimhi 0 {vdd}
 Vtrim0 trimlo 0 0
 
-* clocks for the settling transient, whose dc values later set each copy's phase for op and ac
-Vp1hold p1hold 0 dc 0 pulse(0 {vdd} 10n 5n 5n 1.918u {period})
-Vp2hold p2hold 0 dc 0 pulse(0 {vdd} 1.963u 5n 5n 1.918u {period})
-Vp1int p1int 0 dc 0 pulse(0 {vdd} 10n 5n 5n 1.918u {period})
-Vp2int p2int 0 dc 0 pulse(0 {vdd} 1.963u 5n 5n 1.918u {period})
-Vp1cal1 p1cal1 0 dc 0 pulse(0 {vdd} 10n 5n 5n 1.918u {period})
-Vp2cal1 p2cal1 0 dc 0 pulse(0 {vdd} 1.963u 5n 5n 1.918u {period})
-Vp1cal2 p1cal2 0 dc 0 pulse(0 {vdd} 10n 5n 5n 1.918u {period})
-Vp2cal2 p2cal2 0 dc 0 pulse(0 {vdd} 1.963u 5n 5n 1.918u {period})
+* clocks for the settling transient, whose dc values later set each copy's phase for op and ac.
+* The 20 ns edges are slower than clockgen's, because gear integration stalls on the 5 ns edges
+* at ss_cold; the settled operating point does not depend on them.
+Vp1hold p1hold 0 dc 0 pulse(0 {vdd} 10n 20n 20n 1.888u {period})
+Vp2hold p2hold 0 dc 0 pulse(0 {vdd} 1.963u 20n 20n 1.888u {period})
+Vp1int p1int 0 dc 0 pulse(0 {vdd} 10n 20n 20n 1.888u {period})
+Vp2int p2int 0 dc 0 pulse(0 {vdd} 1.963u 20n 20n 1.888u {period})
+Vp1cal1 p1cal1 0 dc 0 pulse(0 {vdd} 10n 20n 20n 1.888u {period})
+Vp2cal1 p2cal1 0 dc 0 pulse(0 {vdd} 1.963u 20n 20n 1.888u {period})
+Vp1cal2 p1cal2 0 dc 0 pulse(0 {vdd} 10n 20n 20n 1.888u {period})
+Vp2cal2 p2cal2 0 dc 0 pulse(0 {vdd} 1.963u 20n 20n 1.888u {period})
 
 * holding phase: Cf1 on the summing node, Cs2 on the outputs
 Irefhold irefhold 0 10u
@@ -83,22 +85,31 @@ Ccmpncal2 oncal2 0 80f
 Icpcal2 0 opcal2 dc 0 ac 0
 Icncal2 0 oncal2 dc 0 ac 0
 
-* DC holds through 10 MH inductors, open well below the unity-gain frequencies.
+* DC holds through 10 MH inductors, open well below the unity-gain frequencies. Each has
+* 1 kohm in series, because gear integration stalls at the clock edges on a bare LC loop.
 * The summing nodes have no DC path, so a differential servo keeps the outputs balanced.
 * cmc is held at the level it settled to in the clocked transient. The weak pull toward
 * the settled output common mode only keeps the op from running off on the high CM gain.
-Lsphold sphold hsphold 10Meg
-Lsnhold snhold hsnhold 10Meg
+Lsphold sphold rsphold 10Meg
+Rsphold rsphold hsphold 1k
+Lsnhold snhold rsnhold 10Meg
+Rsnhold rsnhold hsnhold 1k
 Esphold hsphold 0 vol='{vcmi} - 0.5*(V(ophold)-V(onhold))'
 Esnhold hsnhold 0 vol='{vcmi} + 0.5*(V(ophold)-V(onhold))'
-Lspint spint hspint 10Meg
-Lsnint snint hsnint 10Meg
+Lspint spint rspint 10Meg
+Rspint rspint hspint 1k
+Lsnint snint rsnint 10Meg
+Rsnint rsnint hsnint 1k
 Espint hspint 0 vol='{vcmi} - 0.5*(V(opint)-V(onint))'
 Esnint hsnint 0 vol='{vcmi} + 0.5*(V(opint)-V(onint))'
-Lfpcal1 fpcal1 vcmi 10Meg
-Lfncal1 fncal1 vcmi 10Meg
-Lfpcal2 fpcal2 vcmi 10Meg
-Lfncal2 fncal2 vcmi 10Meg
+Lfpcal1 fpcal1 rfpcal1 10Meg
+Rfpcal1 rfpcal1 vcmi 1k
+Lfncal1 fncal1 rfncal1 10Meg
+Rfncal1 rfncal1 vcmi 1k
+Lfpcal2 fpcal2 rfpcal2 10Meg
+Rfpcal2 rfpcal2 vcmi 1k
+Lfncal2 fncal2 rfncal2 10Meg
+Rfncal2 rfncal2 vcmi 1k
 
 Vcmhold cmhold 0 0
 Vcbhold cbhold 0 0
@@ -108,10 +119,14 @@ Vcmcal1 cmcal1 0 0
 Vcbcal1 cbcal1 0 0
 Vcmcal2 cmcal2 0 0
 Vcbcal2 cbcal2 0 0
-Lcmhold xohold.cmc hcmhold 10Meg
-Lcmint xoint.cmc hcmint 10Meg
-Lcmcal1 xocal1.cmc hcmcal1 10Meg
-Lcmcal2 xocal2.cmc hcmcal2 10Meg
+Lcmhold xohold.cmc rcmhold 10Meg
+Rcmhold rcmhold hcmhold 1k
+Lcmint xoint.cmc rcmint 10Meg
+Rcmint rcmint hcmint 1k
+Lcmcal1 xocal1.cmc rcmcal1 10Meg
+Rcmcal1 rcmcal1 hcmcal1 1k
+Lcmcal2 xocal2.cmc rcmcal2 10Meg
+Rcmcal2 rcmcal2 hcmcal2 1k
 Ecmhold hcmhold 0 vol='V(vbphold) + V(cbhold) + 0.1*((V(ophold)+V(onhold))/2 - V(vcmohold) - V(cmhold))'
 Ecmint hcmint 0 vol='V(vbpint) + V(cbint) + 0.1*((V(opint)+V(onint))/2 - V(vcmoint) - V(cmint))'
 Ecmcal1 hcmcal1 0 vol='V(vbpcal1) + V(cbcal1) + 0.1*((V(opcal1)+V(oncal1))/2 - V(vcmocal1) - V(cmcal1))'

@@ -7,11 +7,13 @@
 Vdd vdd 0 {vdd}
 Vcmi vcmi 0 {vcmi}
 
-* clocks for the settling transient, whose dc values later set each copy's phase for op and ac
-Vp1hold p1hold 0 dc 0 pulse(0 {vdd} 10n 5n 5n 1.918u {period})
-Vp2hold p2hold 0 dc 0 pulse(0 {vdd} 1.963u 5n 5n 1.918u {period})
-Vp1int p1int 0 dc 0 pulse(0 {vdd} 10n 5n 5n 1.918u {period})
-Vp2int p2int 0 dc 0 pulse(0 {vdd} 1.963u 5n 5n 1.918u {period})
+* clocks for the settling transient, whose dc values later set each copy's phase for op and ac.
+* The 20 ns edges are slower than clockgen's, because gear integration stalls on the 5 ns edges
+* at ss_cold; the settled operating point does not depend on them.
+Vp1hold p1hold 0 dc 0 pulse(0 {vdd} 10n 20n 20n 1.888u {period})
+Vp2hold p2hold 0 dc 0 pulse(0 {vdd} 1.963u 20n 20n 1.888u {period})
+Vp1int p1int 0 dc 0 pulse(0 {vdd} 10n 20n 20n 1.888u {period})
+Vp2int p2int 0 dc 0 pulse(0 {vdd} 1.963u 20n 20n 1.888u {period})
 
 * holding phase: Cf2 on the summing node, comparator and mux on the outputs
 Irefhold irefhold 0 10u
@@ -55,16 +57,21 @@ Cwonint onint 0 50f
 Icpint 0 opint dc 0 ac 0
 Icnint 0 onint dc 0 ac 0
 
-* DC holds through 10 MH inductors, open well below the unity-gain frequencies.
+* DC holds through 10 MH inductors, open well below the unity-gain frequencies. Each has
+* 1 kohm in series, because gear integration stalls at the clock edges on a bare LC loop.
 * The summing nodes have no DC path, so a differential servo keeps the outputs balanced.
 * cmc is held at the level it settled to in the clocked transient. The weak pull toward
 * the settled output common mode only keeps the op from running off on the high CM gain.
-Lsphold sphold hsphold 10Meg
-Lsnhold snhold hsnhold 10Meg
+Lsphold sphold rsphold 10Meg
+Rsphold rsphold hsphold 1k
+Lsnhold snhold rsnhold 10Meg
+Rsnhold rsnhold hsnhold 1k
 Esphold hsphold 0 vol='{vcmi} - 0.5*(V(ophold)-V(onhold))'
 Esnhold hsnhold 0 vol='{vcmi} + 0.5*(V(ophold)-V(onhold))'
-Lspint spint hspint 10Meg
-Lsnint snint hsnint 10Meg
+Lspint spint rspint 10Meg
+Rspint rspint hspint 1k
+Lsnint snint rsnint 10Meg
+Rsnint rsnint hsnint 1k
 Espint hspint 0 vol='{vcmi} - 0.5*(V(opint)-V(onint))'
 Esnint hsnint 0 vol='{vcmi} + 0.5*(V(opint)-V(onint))'
 
@@ -72,8 +79,10 @@ Vcmhold cmhold 0 0
 Vcbhold cbhold 0 0
 Vcmint cmint 0 0
 Vcbint cbint 0 0
-Lcmhold xohold.cmc hcmhold 10Meg
-Lcmint xoint.cmc hcmint 10Meg
+Lcmhold xohold.cmc rcmhold 10Meg
+Rcmhold rcmhold hcmhold 1k
+Lcmint xoint.cmc rcmint 10Meg
+Rcmint rcmint hcmint 1k
 Ecmhold hcmhold 0 vol='V(vbphold) + V(cbhold) + 0.1*((V(ophold)+V(onhold))/2 - V(vcmohold) - V(cmhold))'
 Ecmint hcmint 0 vol='V(vbpint) + V(cbint) + 0.1*((V(opint)+V(onint))/2 - V(vcmoint) - V(cmint))'
 

@@ -34,7 +34,4 @@ XMqb2 qb q qbtop vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3
 XMqb3 qb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of the q gate
 XMqb4 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror of the q gate
 
-* start with q low so the latch never sits at its metastable point
-.ic v(q)=0 v(qb)={vdd}
-
 .ends comparator

@@ -129,15 +129,13 @@ def worst(values, lowest=True):
     return float(values.min() if lowest else values.max())
 
 
-def servo_offset_mv(time, servo_voltage, start, stop):
-    """Input-referred offset read from a nulling servo: minus its mean correction over a window, in mV.
-
-    The servo adds its voltage in series with the positive input, so the offset it cancels
-    has the opposite sign.
+def servo_offset_mv(time, nulling_input, start, stop):
+    """Input-referred offset read from a nulling servo: minus the mean differential input that
+    holds the output at null over a window, in mV.
     """
     time = _finite("time", time)
-    servo_voltage = _finite("servo voltage", servo_voltage)
+    nulling_input = _finite("nulling input", nulling_input)
     keep = (time >= start) & (time <= stop)
     if np.count_nonzero(keep) < 2:
         raise MeasureError("the servo window holds too few points")
-    return float(-np.mean(servo_voltage[keep]) * 1e3)
+    return float(-np.mean(nulling_input[keep]) * 1e3)

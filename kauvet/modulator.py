@@ -1,10 +1,12 @@
 """Figures of the whole-modulator transient: conversion, calibration, start-up, swing."""
 import numpy as np
 
-from kauvet import measure
+from kauvet import measure, split
 from kauvet.measure import MeasureError
 
 BAND_V = 0.05
+B1 = 0.25          # Cs1/Cf1, the first integrator's DAC coefficient
+TOP = "xk.xa."     # the analog top level inside the bench's kauvet instance
 
 
 def _column(table, name):
@@ -63,11 +65,49 @@ def convert_error_mv(table, tclk, vin, cycles=256):
     return measure.conversion_error_mv(bits, vref, vin)
 
 
+def late_bit_changes(table, tclk):
+    """Conversion cycles whose bit changes between its phase 2 and the end of the next phase 1.
+
+    The latch must hold a decision until the next strobe, so any change inside that span is a
+    fault, of the circuit or of the integration.
+    """
+    vdd = _column(table, "v(vdd)")[-1]
+    time = table["time"]
+    level = _column(table, "v(bitstream)") > vdd / 2
+    edges = clock_edges(table, calibration_done(table), rising=False)
+    if edges.size < 2:
+        raise MeasureError("fewer than two clocks after calibration")
+    changes = 0
+    for start, stop in zip(edges[:-1] + tclk / 4, edges[1:] - tclk / 20):
+        held = level[(time >= start) & (time <= stop)]
+        if held.size < 2:
+            raise MeasureError("the waveform is too coarse to follow the bit through a cycle")
+        changes += int(np.any(held != held[0]))
+    return changes
+
+
+def error_split(table, tclk, vin, cycles=256):
+    """Conversion error split into its circuit and end-state parts, from integrator 1's steps.
+
+    Integrator 1 holds its output through phase 1, so it is read an eighth of a clock before
+    each decision; the bit of that decision drives the DAC in the phase 2 that follows.
+    """
+    vdd = _column(table, "v(vdd)")[-1]
+    edges = clock_edges(table, calibration_done(table), rising=False)[:cycles + 1]
+    if edges.size < cycles + 1:
+        raise MeasureError(f"only {edges.size} clocks after calibration, {cycles + 1} needed")
+    time = table["time"]
+    out1 = np.interp(edges - tclk / 8, time, _column(table, f"v({TOP}out1p)") - _column(table, f"v({TOP}out1n)"))
+    bits = measure.sample_bits(time, _column(table, "v(bitstream)"), edges[:-1] + tclk / 4, vdd / 2)
+    vref = _column(table, "v(vrefp)")[-1] - _column(table, "v(vrefn)")[-1]
+    return split.conversion_split(out1, (bits + 1) // 2, vref, vin, B1)
+
+
 def held_code(table):
     vdd = _column(table, "v(vdd)")[-1]
     code = 0
     for bit in range(5, -1, -1):
-        level = _column(table, f"v(xk.trim{bit})")[-1]
+        level = _column(table, f"v({TOP}trim{bit})")[-1]
         if abs(level - vdd / 2) < 0.3 * vdd:
             raise MeasureError(f"trim{bit} is not at a logic level")
         code = 2 * code + (1 if level > vdd / 2 else 0)
@@ -87,7 +127,7 @@ def startup_clocks(table, tclk):
     target = np.interp(instants, time, _column(table, "v(vdd)")) / 2
     settled = []
     for stage in ("1", "2"):
-        common = (_column(table, f"v(xk.out{stage}p)") + _column(table, f"v(xk.out{stage}n)")) / 2
+        common = (_column(table, f"v({TOP}out{stage}p)") + _column(table, f"v({TOP}out{stage}n)")) / 2
         settled.append(measure.settle_time(instants, np.interp(instants, time, common), target, BAND_V, start))
     return (max(settled) - start) / tclk
 
@@ -95,8 +135,8 @@ def startup_clocks(table, tclk):
 def out1_peak_mv(table):
     """Largest excursion of either OTA1 output from VCMO while converting, in mV."""
     keep = table["time"] > calibration_done(table)
-    vcmo = _column(table, "v(xk.vcmo)")[keep]
-    swing = [np.abs(_column(table, name)[keep] - vcmo).max() for name in ("v(xk.out1p)", "v(xk.out1n)")]
+    vcmo = _column(table, f"v({TOP}vcmo)")[keep]
+    swing = [np.abs(_column(table, name)[keep] - vcmo).max() for name in (f"v({TOP}out1p)", f"v({TOP}out1n)")]
     return float(max(swing) * 1e3)
 
 
@@ -109,10 +149,17 @@ def figures(table, tclk, vin):
         "startup_clocks": lambda: startup_clocks(table, tclk),
         "held_code": lambda: held_code(table),
         "out1_peak_mv": lambda: out1_peak_mv(table),
+        "late_bit_changes": lambda: late_bit_changes(table, tclk),
     }
     for name, step in steps.items():
         try:
             found[name] = step()
         except (MeasureError, ValueError, IndexError) as error:
             failed[name] = str(error)
+    try:
+        parts = error_split(table, tclk, vin)
+        for name in ("circuit_error_mv", "end_state_mv", "dac_share_error_pct", "fit_residual_mv"):
+            found[name] = parts[name]
+    except (MeasureError, ValueError, IndexError) as error:
+        failed["circuit_error_mv"] = str(error)
     return found, failed

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from kauvet import modulator
+from kauvet.modulator import TOP
 from kauvet.measure import MeasureError
 
 TCLK = 4e-6
@@ -24,20 +25,20 @@ def synthetic(code=0b101101, bits_high_share=0.75, out1_excursion=0.3):
         "v(cal_done)": np.where(time > done, VDD, 0.0),
         "v(vrefp)": np.full_like(time, 1.35),
         "v(vrefn)": np.full_like(time, 0.45),
-        "v(xk.vcmo)": vdd / 2,
+        f"v({TOP}vcmo)": vdd / 2,
     }
     # bitstream: three ones in every four clocks, changing at the falling clock edge
     cycle = np.floor((time - ramp - TCLK / 2) / TCLK).astype(int)
     pattern = np.where(cycle % 4 < 4 * bits_high_share, VDD, 0.0)
     table["v(bitstream)"] = pattern
     for bit in range(6):
-        table[f"v(xk.trim{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+        table[f"v({TOP}trim{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
     common = vdd / 2 + 0.2 * np.exp(-time / 20e-6)
     wiggle = out1_excursion * np.sin(2 * np.pi * time / (50 * TCLK)) * (time > done)
-    table["v(xk.out1p)"] = common + wiggle
-    table["v(xk.out1n)"] = common - wiggle
-    table["v(xk.out2p)"] = common
-    table["v(xk.out2n)"] = common
+    table[f"v({TOP}out1p)"] = common + wiggle
+    table[f"v({TOP}out1n)"] = common - wiggle
+    table[f"v({TOP}out2p)"] = common
+    table[f"v({TOP}out2n)"] = common
     return table
 
 
@@ -61,7 +62,7 @@ def test_code_bit_order():
 
 def test_figures_are_independent():
     table = synthetic()
-    del table["v(xk.trim3)"]
+    del table[f"v({TOP}trim3)"]
     table["v(cal_done)"] = np.zeros_like(table["time"])
     found, failed = modulator.figures(table, TCLK, 0.4)
     assert "held_code" in failed and "convert_error_mv" in failed and "cal_clocks" in failed
@@ -72,3 +73,46 @@ def test_short_record_fails():
     table = synthetic()
     with pytest.raises(MeasureError):
         modulator.convert_error_mv(table, TCLK, 0.4, cycles=400)
+
+
+def test_late_bit_changes():
+    table = synthetic()
+    assert modulator.late_bit_changes(table, TCLK) == 0
+
+    # two decisions that flip early in the following phase 1 and stay flipped
+    time = table["time"]
+    done = modulator.calibration_done(table)
+    edges = modulator.clock_edges(table, done, rising=False)
+    bits = table["v(bitstream)"].copy()
+    for edge in edges[[10, 40]]:
+        flipped = (time > edge + 0.55 * TCLK) & (time < edge + TCLK)
+        bits[flipped] = VDD - bits[flipped]
+    table["v(bitstream)"] = bits
+    assert modulator.late_bit_changes(table, TCLK) == 2
+
+
+def test_error_split_on_an_ideal_loop():
+    # first-order loop with a1 = b1 = 0.25 in place of the OTA outputs, bit as 0/1
+    table = synthetic()
+    time = table["time"]
+    done = modulator.calibration_done(table)
+    edges = modulator.clock_edges(table, done, rising=False)
+    vin, vref = 0.4, 0.9
+    state, states, levels = 0.0, [], []
+    for _ in edges:
+        bit = 1 if state > 0 else 0
+        states.append(state)
+        levels.append(bit)
+        state += 0.25 * vin + 0.25 * vref - 0.5 * vref * bit
+    out1 = np.interp(time, edges - TCLK / 8, states)
+    table[f"v({TOP}out1p)"] = 0.9 + out1 / 2
+    table[f"v({TOP}out1n)"] = 0.9 - out1 / 2
+    bitstream = np.zeros_like(time)
+    for edge, bit in zip(edges, levels):
+        bitstream[(time >= edge) & (time < edge + TCLK)] = VDD * bit
+    table["v(bitstream)"] = bitstream
+
+    parts = modulator.error_split(table, TCLK, vin)
+    assert parts["circuit_error_mv"] == pytest.approx(0, abs=1e-6)
+    assert parts["dac_share_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert parts["error_mv"] == pytest.approx(parts["end_state_mv"], abs=1e-9)
