@@ -1,12 +1,18 @@
 * ota1: folded-cascode OTA with switched-capacitor CMFB and 6-bit offset trim
 .subckt ota1 vdd vss inp inn outp outn vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
 
-* input pair in its own well
-XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9 ; wide for weak inversion, area for offset and flicker
-XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=400 l=1 nf=8 ad=58 as=72.5 pd=402.32 ps=502.9 ; matches XM1
+* input pair in its own well, each side in four units of a common-centroid row (ABBABAAB)
+XM1_1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; 400 wide in all, for weak inversion, area for offset and flicker
+XM1_2 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 2 of 4
+XM1_3 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 3 of 4
+XM1_4 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 4 of 4
+XM2_1 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; matches XM1
+XM2_2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 2 of 4
+XM2_3 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 3 of 4
+XM2_4 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 4 of 4
 
 * tail, driven by the CMFB
-XM3 tail cmc vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=4 nf=24 ad=29 as=31.4167 pd=206.96 ps=224.2067 ; 24 uA at the vbp density, so cmc settles near vbp
+XM3 tail cmc vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=12 ad=14.5 as=16.9167 pd=103.48 ps=120.7267 ; 24 uA at the vbp density, short so that its gate does not swamp the CMFB sense capacitors
 
 * folding current sources
 XM4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=77 l=16 nf=4 ad=11.165 as=16.7475 pd=78.16 ps=117.24 ; 23 uA, long for low flicker and low gm, trim DAC adds about 1 uA
@@ -15,8 +21,8 @@ XM5 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=77 l=16 nf=4 ad=11.165 as=16.747
 * cascodes
 XM6 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for low saturation voltage at the bottom of the swing
 XM7 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches XM6
-XM8 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide for low saturation voltage at the top of the swing
-XM9 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches XM8
+XM8 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; wide for low saturation voltage at the top of the swing
+XM9 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; matches XM8
 
 * output current sources
 XM10 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=12 ad=14.5 as=16.9167 pd=103.48 ps=120.7267 ; 12 uA, long for low flicker
@@ -166,13 +172,5 @@ XM63 foldp trim5b cell5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 XM64 cellc dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit
 XM65 foldn vss cellc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always off, keeps foldn loading equal
 XM66 foldp vdd cellc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always on
-
-* wiring
-Ctail tail vss 10f
-Cfoldp foldp vss 10f
-Cfoldn foldn vss 10f
-Coutp outp vss 20f
-Coutn outn vss 20f
-Ccmc cmc vss 10f
 
 .ends ota1

@@ -122,3 +122,70 @@ row says so and the part stands in ``signoff/pending``.
      - minor
      - The noise source sits in series with OTA1's gate, and bench DC paths are noiseless.
      - ``noise`` bench and ``tests/test_noise.py``.
+
+Review of the whole circuit on transistors
+------------------------------------------
+
+The first landing, with every block as transistors and the logic through d_cosim, was
+reviewed from its netlists, benches, documents and the waveforms of a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - At ff_hot the bitstream changed between phase 2 and the next phase 1 in 33 of 243
+       conversion cycles (4 at tt). The latched comparator flipped within one time step
+       of ngspice's default trapezoidal rule, with nothing moving, and every ff_hot
+       symptom (3% short DAC steps, 11 mV of circuit error, 344-clock start-up) followed.
+     - serious
+     - Every bench runs with ``method=gear``, set once in ``[spice] options`` of each
+       configuration. The figures at ff_hot agree with a second accurate setting
+       (``reltol=1e-4``), see ``doc/runs.md``. The loop benches got slower clock edges
+       in their settling transient, where gear stalled at ss_cold.
+     - ``late_bit_changes`` printed by the ``modulator`` bench, 0 at every corner.
+   * - R17
+     - The 256-cycle mean carries an end-state term of 3 to 6 mV, so the conversion row
+       can pass or fail by its sign, and the split that shows the circuit's own part
+       was a script outside the project.
+     - serious
+     - ``kauvet/split.py`` fits integrator 1's clock-to-clock step against the bit and
+       splits the error into circuit and end-state parts. The modulator bench prints
+       ``circuit_error_mv`` and ``dac_share_error_pct`` at every corner.
+     - ``tests/test_split.py``, ``tests/test_modulator.py`` and the ``modulator`` bench.
+   * - R18
+     - The comparator subcircuit carried a ``.ic`` on its SR latch, a simulator state in
+       a product netlist.
+     - moderate
+     - Removed. The latch falls to q low during the supply ramp at every corner, and the
+       first strobe overwrites it, so no bench sets a start state.
+     - ``modulator`` and ``offset`` benches.
+   * - R19
+     - The offset bench copied the top level to swap the logic wrapper, so the two could
+       drift.
+     - moderate
+     - The top level is split into ``kauvet_analog`` (every analog block and the logic
+       buffers) and ``kauvet`` (the logic through d_cosim). The offset bench instantiates
+       ``kauvet_analog`` and nulls OTA1 with bench currents into its gate nodes.
+     - ``offset`` bench.
+   * - R20
+     - No crossing of the corners had been run.
+     - moderate
+     - ``make crossings`` runs the modulator and offset benches at ss 1.62 V 70 C,
+       ff 1.98 V 0 C, and tt with resistors and capacitors both high and both low.
+     - ``runs/crossings.md``.
+   * - R21
+     - With an accurate integration, start-up at ff_hot read 50.95 clocks. When
+       ``ota_reset`` shorts OTA1's saturated outputs, the collapsed folding node takes its
+       charge from the outputs and the common mode drops by about 100 mV. The CMFB sensed
+       it through a 3% divider into the tail's 7 pF gate, so it recovered only at the
+       refresh edges.
+     - moderate
+     - The tail is 100/2 instead of 200/4, at the same density, so its gate is a quarter
+       and the CMFB holds the common mode through the reset.
+     - ``startup`` at every corner.

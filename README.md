@@ -61,18 +61,21 @@ doc/failures/ff-hot-incomplete-steps.md.
 ## Commands
 
 The main job simulates the whole modulator at the typical corner, prints its figures and
-writes `doc/modulator_tt.png` (bitstream and both integrator outputs):
+writes `build/modulator_tt.png` (bitstream and both integrator outputs). It takes about
+11 minutes on one core after the set-up:
 
     make modulator
 
-The tests (pytest, then sign-off of every configuration, then the open items):
+The tests run pytest, then sign-off of every configuration, then print the open items. They
+take about 25 minutes on 8 cores after the set-up:
 
     make test
 
-`.ci/run` makes a virtual environment in `.venv`, installs the Python packages, builds the
-d_cosim libraries from source and runs `make test`. On a clean clone on 8 cores it took 12.7
-minutes with an empty HOME (run C1 in doc/runs.md) and 14.3 minutes in run C2, and both ended
-SIGNOFF OPEN.
+Both commands first make what they need: the Python environment in `.venv` (numpy, scipy,
+matplotlib and pytest from PyPI), the d_cosim libraries of `cal_sar`, and the drawn core of
+OTA1 (`make layout`, a few minutes). `.ci/run` checks the machine's tools and then runs
+`make all` and `make test`. The crossings of the corners are recorded by `make crossings`
+(about 25 minutes on 8 cores, not part of CI) in `runs/crossings.md`.
 
 ## Tools
 
