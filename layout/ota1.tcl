@@ -5,21 +5,7 @@ set build [file dirname $layoutdir]/build/layout
 cd $build
 snap internal
 
-proc u {value} { return [expr {round($value * 200.0)}] }
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
-    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
-    box [u $x0] [u $y0] [u $x1] [u $y1]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc via3 {x y} { square metal3 $x $y 0.46; square metal4 $x $y 0.42; square via3 $x $y 0.32 }
+source [file join $layoutdir draw.tcl]
 
 proc port_label {name layer x y index} {
     box [u $x] [u $y] [u $x] [u $y]

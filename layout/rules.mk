@@ -8,7 +8,7 @@ layout: $(LAYOUT)/ota1.gds
 
 # Magic goes on after a Tcl error and exits 0, so each step removes its outputs first
 # and checks that they were written.
-$(LAYOUT)/ota1_groups.txt: layout/groups.tcl layout/bend.txt
+$(LAYOUT)/ota1_groups.txt: layout/groups.tcl layout/draw.tcl layout/bend.txt
 	mkdir -p $(LAYOUT)
 	rm -f $@ $(LAYOUT)/ota1_rails.txt
 	$(MAGIC) layout/groups.tcl < /dev/null > $(LAYOUT)/groups.log 2>&1
@@ -17,7 +17,7 @@ $(LAYOUT)/ota1_groups.txt: layout/groups.tcl layout/bend.txt
 $(LAYOUT)/ota1_place.tcl: $(LAYOUT)/ota1_groups.txt kauvet/placer.py kauvet/layoutfile.py $(VENV)/installed
 	$(PYTHON) -m kauvet.placer $< $@
 
-$(LAYOUT)/ota1.gds: layout/ota1.tcl $(LAYOUT)/ota1_place.tcl $(LAYOUT)/ota1_groups.txt
+$(LAYOUT)/ota1.gds: layout/ota1.tcl layout/draw.tcl $(LAYOUT)/ota1_place.tcl $(LAYOUT)/ota1_groups.txt
 	rm -f $@
 	$(MAGIC) layout/ota1.tcl < /dev/null > $(LAYOUT)/ota1.log 2>&1
 	test -f $@ || { grep -i -A3 error $(LAYOUT)/ota1.log; exit 1; }
