@@ -17,6 +17,7 @@ Vp2int p2int 0 dc 0 pulse(0 {vdd} 1.963u 20n 20n 1.888u {period})
 
 * holding phase: Cf2 on the summing node, comparator and mux on the outputs
 Irefhold irefhold 0 10u
+Crefhold irefhold 0 1p
 Xbhold vdd 0 irefhold vbnhold vbnchold vbphold vbpchold vcmohold bias
 Xohold vdd 0 iphold inhold ophold onhold vcmohold vbnhold vbnchold vbphold vbpchold p1hold p2hold ota2
 Vxphold iphold sphold dc 0 ac 0.5
@@ -36,6 +37,7 @@ Icnhold 0 onhold dc 0 ac 0
 
 * integrating phase: Cs2 and Cd2 join the summing node
 Irefint irefint 0 10u
+Crefint irefint 0 1p
 Xbint vdd 0 irefint vbnint vbncint vbpint vbpcint vcmoint bias
 Xoint vdd 0 ipint inint opint onint vcmoint vbnint vbncint vbpint vbpcint p1int p2int ota2
 Vxpint ipint spint dc 0 ac 0.5
