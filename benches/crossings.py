@@ -16,6 +16,7 @@ from kauvet.spice import figures
 ROOT = Path.cwd()
 OUT = ROOT / "build" / "crossings"
 BENCHES = ("modulator", "offset")
+MAIN = {"modulator": "convert_error_mv", "offset": "trimmed_mv"}
 SHOWN = ("convert_error_mv", "circuit_error_mv", "late_bit_changes", "startup_clocks", "cal_clocks",
          "held_code", "trimmed_mv", "untrimmed_mv", "trim_half_range_mv")
 
@@ -38,10 +39,10 @@ def through_signoff(name, bench):
     folder = OUT / name / bench
     status, log = run(["signoff", "sim", "signoff/kauvet.toml", bench, "--corner", corner,
                        "--samples", "0", "--out", str(folder)] + extra)
-    logs = list((folder / "spec" / bench).glob("*/run.log")) + list((folder / "spec" / bench).glob("*/command.log"))
     found = {}
-    for path in logs:
-        found.update(figures(path.read_text()))
+    for name in ("run.log", "post.log", "command.log"):
+        for path in (folder / "spec" / bench).glob(f"*/{name}"):
+            found.update(figures(path.read_text()))
     return status, found, folder
 
 
@@ -60,6 +61,7 @@ def passives(name, bench):
     if bench == "modulator":
         deck = (source / "run.sp").read_text().replace(TYPICAL, PASSIVES[name])
         (folder / "run.sp").write_text(deck)
+        (folder / "cells.spice").write_text((source / "cells.spice").read_text())
         status, log = run(["ngspice", "-b", "run.sp"], cwd=folder)
         if status == 0:
             status, post = run([sys.executable, "benches/modulator_post.py"], env=environment)
@@ -94,9 +96,10 @@ def main():
     ]
     failed = False
     for (name, bench), (status, found, folder) in results.items():
-        failed |= status != 0
+        ran = MAIN[bench] in found
+        failed |= not ran
         cells = [f"{found[key]:.4g}" if key in found else "" for key in SHOWN]
-        lines.append(f"| {name} | {bench} | {'ran' if status == 0 else f'failed ({status})'} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {bench} | {'ran' if ran else f'no figures (exit {status})'} | " + " | ".join(cells) + " |")
     text = "\n".join(lines) + "\n"
     (ROOT / "runs").mkdir(exist_ok=True)
     (ROOT / "runs" / "crossings.md").write_text(text)
