@@ -8,6 +8,7 @@ import matplotlib.pyplot as plt
 from kauvet.spice import read_table
 
 source, target = sys.argv[1], sys.argv[2]
+TITLE = "Kauvet at tt, +0.4 V input, OTA1 extracted"
 table = read_table(source)
 time = table.pop(next(iter(table))) * 1e3
 
@@ -21,7 +22,7 @@ axes[1].set_ylabel("out1 (V)")
 axes[2].plot(time, table["v(xk.xa.out2p)"] - table["v(xk.xa.out2n)"], lw=0.5, color="tab:green")
 axes[2].set_ylabel("out2 (V)")
 axes[2].set_xlabel("time (ms)")
-axes[0].set_title("Kauvet at tt, +0.4 V input, schematic")
+axes[0].set_title(TITLE)
 figure.tight_layout()
 figure.savefig(target)
 print(f"wrote {target}")

@@ -1,8 +1,50 @@
 # Run record
 
-The README and the datasheet take their figures from run C2; the notes in doc/failures name
-the runs they cite. All ran on the schematic
-(no block is drawn yet), on this machine with 8 cores: runs S1 to S3 and S5 to S10 at commit 3846ab1,
+The README and the datasheet take their figures from run C3, the whole of CI at one commit on
+a clean clone, in which OTA1 is the extracted core and every other block is schematic. The
+runs below were made on this machine with 8 cores, one thread per ngspice process and the
+fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
+
+## Drawn core, gear integration
+
+Runs L1 to L12 were made from the working tree between commits 80df31a and 56daffe, with the
+commands shown and `--out` folders of their own. "Schematic" means every block as schematic,
+"extracted" means OTA1 extracted from `build/layout/ota1.gds` and the rest schematic.
+
+| Run | Command and netlist | Wall time | Figures |
+|---|---|---|---|
+| L1 | `signoff sim signoff/kauvet.toml modulator --corner tt`, schematic, tail 200/4, `method=gear` | 16 min, 4 runs at once | convert 6.25 mV, circuit error -0.24 mV, DAC share +0.008%, late bit changes 0, start-up 6.95 clocks |
+| L2 | the same at ff_hot | 16 min, 4 at once | convert 0.78 mV, circuit error +0.10 mV, DAC share +0.013%, late bit changes 0, start-up 50.95 clocks (review R21) |
+| L3 to L5 | the same at tt, ss_cold and ff_hot, tail 100/2 | under 12 min, 5 at once | start-up 4.95, 3.95 and 4.95 clocks; circuit error -0.34, -0.47 and +0.03 mV; late bit changes 0 |
+| L6 | the deck of L5 (ff_hot) rerun by hand with `reltol=1e-4` and the trapezoidal rule in place of gear | 16.4 min alone | start-up 4.95 clocks, late bit changes 0, held code 32, circuit error -0.001 mV (L5 +0.025), DAC share -0.010% (L5 +0.010%), convert 6.25 mV (L5 0.78 mV) |
+| L7 | `signoff sim signoff/kauvet.toml offset --corner tt --samples 0`, schematic, tail 200/4, gate-current servo | about 5 min | held code 31, trimmed 0.296 mV, untrimmed +0.0004 mV, half range 9.24 mV |
+| L8 | `signoff sim signoff/kauvet.toml ota1_loop ota2_loop --corner tt,ss_cold,ff_hot`, extracted | 2 min | pm_ota1 72.9 to 74.0 deg, pm_cm_ota1 55.3 to 59.3 deg, pm_ota2 81.2 to 81.4 deg, pm_cm_ota2 83.6 to 85.1 deg |
+| L9 | `signoff sim signoff/ota1.toml ota1_loop --corner tt,ss_cold,ff_hot`, extracted | 3 min | pm_ota1 72.9 to 74.0 deg |
+| L10 | `signoff sim signoff/kauvet.toml modulator --corner C`, C = tt, ss_cold, ff_hot, extracted | 20.8, 23.9 and 21.2 min, 3 at once with the crossings | convert 0.78, 6.25 and 6.25 mV; circuit error -0.22, -0.21 and -0.21 mV; DAC share +0.010, +0.002 and +0.013%; late bit changes 0; start-up 3.95, 1.95 and 4.95 clocks; held code 31 |
+| L11 | `signoff sim signoff/kauvet.toml capmatch`, extracted | seconds | in 0.17%, fold 0.09%, out 0.05% |
+| L12 | `python -m kauvet.placer build/layout/ota1_groups.txt build/layout/ota1_place.tcl` on the real core, inside `make layout` | 18.6 s | pass 1 (blurred) 10.8 s, pass 2 (placed) 6.4 s, pass 3 (refined) 1.4 s; 22 bends; pair lengths 16.2, 199.55 and 147.85 um |
+
+L1 and L2 were meant to start the comparator's latch with a `.ic` in the bench, but it named a
+node that does not exist and was ignored, so they show the latch falling to q low by itself
+during the supply ramp. The bench has no `.ic` since. L6 against L5 is the check of the
+integration that review R16 asks for: the two accurate settings give the same start-up, no late
+bit change, and circuit errors and DAC shares within 0.03 mV and 0.02%. Their conversion errors
+differ by the window's end state alone, which is why the bench prints the split.
+
+An earlier try of L10 with `abstol=1e-10` added to gear (to get the loop benches through)
+showed one late bit change at ff_hot on the extracted core and a start-up of 151.95 clocks, so
+that option was dropped (`doc/failures/gear-loop-edges.md`).
+
+The planted faults were tried by hand on copies of the working tree: with
+`tests/faults/calmux_crossed.patch` the offset bench at tt held code 63 and read 9.08 mV
+trimmed; with `tests/faults/foldn_spur.patch` and `make layout`, capmatch read a fold
+difference of 3.46%.
+
+## Before the drawn core
+
+The runs below were the record of the first landing; the notes in doc/failures name the runs
+they cite. All ran on the schematic with the trapezoidal rule at reltol 1e-3,
+before any block was drawn, on this machine with 8 cores: runs S1 to S3 and S5 to S10 at commit 3846ab1,
 S4 at 2a7eba4, C1 at 6d31a1f and C2 at the commit it names. Between 3846ab1 and 2a7eba4 only
 documents, the open items and bench time-outs changed. 2a7eba4 repeats the trim DAC's unit
 devices in `ota1` where they had been one device with m=, so each unit draws its own mismatch;
@@ -31,12 +73,9 @@ Wall times are for one run alone unless the row says otherwise.
 
 ## Against the plan's CPU budget
 
-The plan allowed 12 minutes for one whole-modulator transient. The modulator bench takes 6.6 to
-8.2 minutes for 344 clocks, 1.15 to 1.43 s per clock, with a 100 ns maximum step, so each
-corner fits. Its time-out (`minutes` in `signoff/kauvet.toml`) is 18, about twice the slowest
-corner. The offset bench (calibration, then 120 clocks at four trim settings) takes 2.5 to
-3.2 minutes alone; its time-out is 8, twice its time when eight runs share the machine.
-
-The whole of CI (install, build, pytest, `signoff run` with every corner, the 16-sample
-mismatch run and both planted faults) took 12.7 minutes in C1 and 14.3 minutes in C2, inside
-the specification's aim of 30 minutes.
+With gear and the extracted core the modulator bench takes 21 to 24 minutes for 344 clocks
+when three run at once with other benches (L10), about 3.6 to 4.2 s per clock, three times
+the schematic runs with the trapezoidal rule (S1 to S3) and past the plan's 10 to 11 minutes.
+Its time-out is 45 minutes. The offset bench took under 10 minutes a corner on the extracted
+core with six runs at once; its time-out is 16. The whole of CI with both configurations is in
+run C3.
