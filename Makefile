@@ -31,16 +31,16 @@ pytest: env
 CONFIGS := signoff/ota1.toml signoff/kauvet.toml
 
 signoff: env cosim layout
-	@echo "signoff: every configuration at every corner with the planted faults, about 25 minutes on 8 cores"
+	@echo "signoff: every configuration at every corner with the planted faults, about 50 minutes on 8 cores"
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# supply, temperature and passives crossings of the corners, outside CI, about 25 minutes on 8 cores
+# supply, temperature and passives crossings of the corners, outside CI
 crossings: env cosim layout
-	@echo "crossings: 12 transients of the modulator and offset benches, about 25 minutes on 8 cores"
+	@echo "crossings: ten runs of the modulator and offset benches, about 50 minutes on 8 cores"
 	$(PYTHON) benches/crossings.py
 
 clean:

@@ -25,8 +25,7 @@ THROUGH_SIGNOFF = {
     "ss_1v62_70c": ("ss_cold", ["--at", "vdd=1.62", "--at", "temp=70"]),
     "ff_1v98_0c": ("ff_hot", ["--at", "vdd=1.98", "--at", "temp=0"]),
 }
-PASSIVES = {"tt_rc_high": "res_high__cap_high", "tt_rc_low": "res_low__cap_low"}
-TYPICAL = "res_typical__cap_typical"
+PASSIVES = {"tt_rc_high": "high", "tt_rc_low": "low"}
 
 
 def run(command, **options):
@@ -34,11 +33,25 @@ def run(command, **options):
     return result.returncode, result.stdout + result.stderr
 
 
-def through_signoff(name, bench):
+def with_passives(text, level):
+    """A typical corner's header or deck with its resistor and capacitor corner at level."""
+    rescap = "res_high__cap_high" if level == "high" else "res_low__cap_low"
+    swaps = {"parameters_res_nom": f"parameters_res_{level}", "parameters_cap_nom": f"parameters_cap_{level}",
+             "res_typical__cap_typical": rescap}
+    for typical, other in swaps.items():
+        if typical not in text:
+            raise SystemExit(f"crossings: the typical deck names no {typical}")
+        text = text.replace(typical, other)
+    return text
+
+
+def through_signoff(name, bench, again=True):
     corner, extra = THROUGH_SIGNOFF[name]
     folder = OUT / name / bench
-    status, log = run(["signoff", "sim", "signoff/kauvet.toml", bench, "--corner", corner,
-                       "--samples", "0", "--out", str(folder)] + extra)
+    status = 0
+    if again:
+        status, log = run(["signoff", "sim", "signoff/kauvet.toml", bench, "--corner", corner,
+                           "--samples", "0", "--out", str(folder)] + extra)
     found = {}
     for name in ("run.log", "post.log", "command.log"):
         for path in (folder / "spec" / bench).glob(f"*/{name}"):
@@ -59,7 +72,7 @@ def passives(name, bench):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=name, SIGNOFF_PROCESS="tt",
                        SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_SEED="1")
     if bench == "modulator":
-        deck = (source / "run.sp").read_text().replace(TYPICAL, PASSIVES[name])
+        deck = with_passives((source / "run.sp").read_text(), PASSIVES[name])
         (folder / "run.sp").write_text(deck)
         (folder / "cells.spice").write_text((source / "cells.spice").read_text())
         status, log = run(["ngspice", "-b", "run.sp"], cwd=folder)
@@ -67,7 +80,7 @@ def passives(name, bench):
             status, post = run([sys.executable, "benches/modulator_post.py"], env=environment)
             log += post
     else:
-        header = (source / "header.spice").read_text().replace(TYPICAL, PASSIVES[name])
+        header = with_passives((source / "header.spice").read_text(), PASSIVES[name])
         (folder / "header.spice").write_text(header)
         environment.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(source / "cells.spice"))
         status, log = run([sys.executable, "benches/offset.py"], env=environment)
@@ -76,9 +89,11 @@ def passives(name, bench):
 
 
 def main():
+    # "passives" reruns only the passives crossings and reads the others from their folders
+    again = sys.argv[1:] != ["passives"]
     jobs = [(name, bench) for name in THROUGH_SIGNOFF for bench in BENCHES]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: through_signoff(*job), jobs)))
+        results = dict(zip(jobs, pool.map(lambda job: through_signoff(*job, again), jobs)))
     jobs = [(name, bench) for name in PASSIVES for bench in BENCHES]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         results.update(zip(jobs, pool.map(lambda job: passives(*job), jobs)))

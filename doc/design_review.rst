@@ -56,7 +56,8 @@ row says so and the part stands in ``signoff/pending``.
      - serious
      - Once OTA1 is drawn, it gets its layout key in ``signoff/kauvet.toml`` and a
        configuration of kind analog of its own.
-     - Not built yet: the drawn core stands in ``signoff/pending``.
+     - ``signoff/ota1.toml`` (DRC, LVS, extraction and ``pm_ota1`` on the extracted core)
+       in CI, and every row of ``signoff/kauvet.toml`` that holds OTA1.
    * - R6
      - 400 uS from 10 uA per input device needs gm/Id = 40, above the weak-inversion
        ceiling of about 26 to 30.
@@ -92,7 +93,7 @@ row says so and the part stands in ``signoff/pending``.
      - moderate
      - Sigma at most 1.2 mV and a half range of at least 7.5 mV at 0 C.
      - ``trim_half_range`` and ``offset_untrimmed_sigma`` with the goal
-       ``trim_cover_sigma``; the cold crossing in ``make crossings`` (not built yet).
+       ``trim_cover_sigma``; ``make crossings`` (``runs/crossings.md``).
    * - R11
      - One failed measure in the modulator deck would void five rows.
      - moderate

@@ -21,42 +21,53 @@ of its first amplifier at every power-up by a SAR search through a 6-bit current
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), with every block as transistors and
-`cal_sar` running through d_cosim in the modulator and offset benches. They are those of run C2
-in [doc/runs.md](doc/runs.md), the whole of CI at one commit. A row missed at any corner, and
-every row whose part is not built, stands in `signoff/pending` with its reason.
+OTA1 with its trim DAC and CMFB is drawn, placed and routed by a mixed-integer program, and
+extracted. Every figure below comes from run C3 in [doc/runs.md](doc/runs.md), the whole of CI
+at one commit, with OTA1 as the extracted core, every other block as schematic transistors, and
+`cal_sar` running through d_cosim in the modulator and offset benches. The capacitance balance
+rows sum the extracted netlist itself. Every bench runs with ngspice's gear integration. A row
+whose part is not built stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 6.16 | 6.13 | 7.75 | met; ff_hot carries 11 mV of circuit error (below) |
+| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 0.78 | 6.25 | 6.25 | met |
+| circuit part of that error (printed) | | -0.22 | -0.21 | -0.21 | printed |
+| late_bit_changes (printed, must be 0) | | 0 | 0 | 0 | printed |
 | cal_clocks: reset release to cal_done | at most 96 clocks | 75.75 | 75.75 | 75.75 | met |
-| power while converting | at most 250 uW (tt) | 151 | 135 | 169 | met |
-| startup: both OTA output common modes within 50 mV | at most 32 clocks | 6.95 | 6.95 | 344 | missed at ff_hot |
-| held_code (modulator), out1_peak_mv | no limit | 32, 374 | 31, 369 | 31, 375 | printed |
-| offset_trimmed | at most 0.5 mV | 0.0008 | 0.265 | 0.300 | met |
-| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.321 | | | met |
-| offset_untrimmed_sigma (stretch) | no limit | 0.686 mV | | | printed |
-| trim_half_range (stretch), mean of 16 at tt | no limit | 9.34 mV | 8.76 | 9.74 | printed |
-| goal trim_cover_sigma | at least 4 | 13.6 | | | met |
-| noise, in band | at most 12 uVrms | 6.00 | 5.57 | 6.52 | met |
-| noise_stretch (stretch) | at most 8 uVrms | 6.00 | 5.57 | 6.52 | met |
-| pm_ota1 | at least 60 deg | 76.6 | 76.9 | 76.2 | met |
-| pm_cm_ota1 | at least 45 deg | 75.0 | 72.2 | 75.9 | met |
+| power while converting | at most 250 uW (tt) | 151 | | | met |
+| startup: both OTA output common modes within 50 mV | at most 32 clocks | 3.95 | 1.95 | 4.95 | met |
+| held_code (modulator), out1_peak_mv | no limit | 31, 373 | 31, 356 | 31, 383 | printed |
+| offset_trimmed | at most 0.5 mV | 0.298 | 0.263 | 0.320 | met |
+| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.256 | | | met |
+| offset_untrimmed_sigma (stretch) | no limit | 0.458 mV | | | printed |
+| trim_half_range (stretch), mean of 16 at tt | no limit | 9.20 mV | 8.83 | 9.85 | printed |
+| goal trim_cover_sigma | at least 4 | 20.1 | | | met |
+| noise, in band | at most 12 uVrms | 6.02 | 5.58 | 6.53 | met |
+| noise_stretch (stretch) | at most 8 uVrms | 6.02 | 5.58 | 6.53 | met |
+| pm_ota1 (both configurations) | at least 60 deg | 73.5 | 74.0 | 72.9 | met |
+| pm_cm_ota1 | at least 45 deg | 58.2 | 55.3 | 59.3 | met |
 | pm_ota2 | at least 60 deg | 81.3 | 81.4 | 81.2 | met |
 | pm_cm_ota2 | at least 45 deg | 83.6 | 85.1 | 84.0 | met |
+| cap_match_in, _fold, _out | at most 1 % | 0.169, 0.093, 0.047 | | | met |
 | logic_bench: failed checks | at most 0 | 0 | | | met |
 | logic_reset: unknown outputs | at most 0 | 0 | | | met |
-| cap_match_in, _fold, _out | at most 1 % | | | | not measured: the core is not drawn |
 | sndr, model_agreement | | | | | not built: the model |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built: the logic's flow |
 
+`signoff/ota1.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck
+and Magic's rules, an LVS match, and pm_ota1 on the extracted core (the same figures as above),
+with SIGNOFF PASS in C3.
+
+The conversion error of a 256-cycle window carries an end-state term of about +1 or -6 mV, set
+by where integrator 1 stands when the window closes. The modulator bench therefore also fits
+integrator 1's clock-to-clock step against the bit and prints the circuit's own part of the
+error: -0.22 mV at tt and -0.21 mV at ss_cold and ff_hot, with the DAC's share of the step
+within 0.014% of its ideal value. The supply and temperature crossings and the passives
+crossings of the corners are in `runs/crossings.md`.
+
 ![bitstream and both integrator outputs at tt](doc/modulator_tt.png)
 
-The plot is drawn from run C2's waveform at tt. At ff_hot OTA1 does not complete large steps:
-integrator 1's DAC step reads 3% short, worth about 11 mV of conversion error, and the start-up
-figure misses. The conversion row is met there only because the 256-cycle window happened to
-end where it takes 3.3 mV back; at an earlier commit the same circuit error gave 15.0 mV. See
-doc/failures/ff-hot-incomplete-steps.md.
+The plot is drawn from run L10's waveform at tt, which gave the same figures as C3 at tt.
 
 ## Commands
 
@@ -67,7 +78,7 @@ writes `build/modulator_tt.png` (bitstream and both integrator outputs). It take
     make modulator
 
 The tests run pytest, then sign-off of every configuration, then print the open items. They
-take about 25 minutes on 8 cores after the set-up:
+take about 50 minutes on 8 cores after the set-up:
 
     make test
 
@@ -75,7 +86,7 @@ Both commands first make what they need: the Python environment in `.venv` (nump
 matplotlib and pytest from PyPI), the d_cosim libraries of `cal_sar`, and the drawn core of
 OTA1 (`make layout`, a few minutes). `.ci/run` checks the machine's tools and then runs
 `make all` and `make test`. The crossings of the corners are recorded by `make crossings`
-(about 25 minutes on 8 cores, not part of CI) in `runs/crossings.md`.
+(about 50 minutes on 8 cores, not part of CI) in `runs/crossings.md`.
 
 ## Tools
 

@@ -31,6 +31,19 @@ integration that review R16 asks for: the two accurate settings give the same st
 bit change, and circuit errors and DAC shares within 0.03 mV and 0.02%. Their conversion errors
 differ by the window's end state alone, which is why the bench prints the split.
 
+| Run | Command | Wall time | Result |
+|---|---|---|---|
+| C3 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit cc4c996 | 56.3 min, with the crossings' four to six runs beside it | `signoff/ota1.toml`: SIGNOFF PASS (DRC, LVS, extraction, pm_ota1 72.9 to 74.0 deg). `signoff/kauvet.toml`: SIGNOFF OPEN, spec 38.3 min, faults 12.3 min with all three caught (logic_bench 2095 failures, cap_match_fold 3.46%, offset_trimmed 8.68 to 9.68 mV), goal trim_cover_sigma 20.1. Exit 0. |
+
+`make crossings` (R1) ran beside C3 on the circuit of cc4c996, in 52.5 minutes for its six runs
+through signoff and 17.4 minutes for its four passives runs; its uncommitted changes were
+documents and the crossings script. Every crossing met every row that its benches feed
+(`runs/crossings.md`). After C3 the input pair got a dummy unit at each end of its row; with it
+DRC and LVS pass and capmatch reads 0.05, 0.02 and 0.05%.
+
+The README's and the datasheet's figures are those of C3. Its modulator figures at every corner
+equal L10's, and its offset and capmatch figures equal those of the extracted runs above.
+
 An earlier try of L10 with `abstol=1e-10` added to gear (to get the loop benches through)
 showed one late bit change at ff_hot on the extracted core and a start-up of 151.95 clocks, so
 that option was dropped (`doc/failures/gear-loop-edges.md`).

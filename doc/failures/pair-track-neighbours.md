@@ -11,5 +11,6 @@ every tail terminal to one track. In the trim DAC each cell net ran out to a ris
 only, so cellc ran for half the row beside the foldn track.
 
 Fix. Each gate and drain track of the pair now lies between two tail tracks (shields held by
-their met3 rails), and every cell net of the trim DAC has a riser on both sides. The extracted
-core gives 0.14% (in), 0.08% (fold) and 0.05% (out) in the `capmatch` bench.
+their met3 rails), and every cell net of the trim DAC has a riser on both sides. With the placer's
+routes the extracted core gives 0.17% (in), 0.09% (fold) and 0.05% (out) in the `capmatch` bench
+(run C3).
