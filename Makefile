@@ -21,7 +21,7 @@ $(VENV)/installed: pyproject.toml
 
 # main job: the whole modulator at tt, with its figures and a plot
 modulator: env cosim layout
-	@echo "modulator: one whole-circuit transient at tt, about 11 minutes on one core"
+	@echo "modulator: one whole-circuit transient at tt, about 20 minutes on one core"
 	$(SIGNOFF) sim signoff/kauvet.toml modulator --corner tt
 	$(PYTHON) benches/plot_modulator.py build/signoff/kauvet.sim.modulator/spec/modulator/tt/modulator.dat build/modulator_tt.png
 

@@ -149,7 +149,9 @@ reviewed from its netlists, benches, documents and the waveforms of a clean-clon
        configuration. The figures at ff_hot agree with a second accurate setting
        (``reltol=1e-4``), see ``doc/runs.md``. The loop benches got slower clock edges
        in their settling transient, where gear stalled at ss_cold.
-     - ``late_bit_changes`` printed by the ``modulator`` bench, 0 at every corner.
+     - ``late_bit_changes`` printed by the ``modulator`` bench, 0 at every corner in C3.
+       Run C4 still showed one flip at ff_hot after a small layout change, so a tighter
+       integration is open (``doc/failures/gear-flip-with-dummies.md``).
    * - R17
      - The 256-cycle mean carries an end-state term of 3 to 6 mV, so the conversion row
        can pass or fail by its sign, and the split that shows the circuit's own part

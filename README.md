@@ -73,7 +73,7 @@ The plot is drawn from run L10's waveform at tt, which gave the same figures as 
 
 The main job simulates the whole modulator at the typical corner, prints its figures and
 writes `build/modulator_tt.png` (bitstream and both integrator outputs). It takes about
-11 minutes on one core after the set-up:
+20 minutes on one core after the set-up:
 
     make modulator
 

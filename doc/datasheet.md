@@ -43,13 +43,15 @@ reset both integrators with the loop closed, and cal_done rises 76 clocks after 
 
 OTA1 with its trim DAC and CMFB is drawn by `layout/groups.tcl` and `layout/ota1.tcl` from the
 kit's device generators, in six groups centred on one vertical axis: the input pair as an
-ABBABAAB common-centroid row with dummies, the tail, the NMOS and PMOS source and cascode
+ABBABAAB common-centroid row (its end dummies are still open), the tail, the NMOS and PMOS source and cascode
 stacks, the CMFB with the load capacitors, and the trim DAC's unit array between the folding
 nodes. The mixed-integer program in `kauvet/placer.py` places the groups and routes the three
 paired nets on met2 at one equivalent length each (16.2, 199.55 and 147.85 um). The core is
 218.5 by 363 um inside its supply trunks (81,884 um2 with them).
 
 ![drawn core of OTA1](ota1_layout.png)
+
+The picture is drawn by `layout/picture.py` from `build/layout/ota1.gds`, as built for run C3.
 
 ## Results
 

@@ -38,8 +38,13 @@ differ by the window's end state alone, which is why the bench prints the split.
 `make crossings` (R1) ran beside C3 on the circuit of cc4c996, in 52.5 minutes for its six runs
 through signoff and 17.4 minutes for its four passives runs; its uncommitted changes were
 documents and the crossings script. Every crossing met every row that its benches feed
-(`runs/crossings.md`). After C3 the input pair got a dummy unit at each end of its row; with it
-DRC and LVS pass and capmatch reads 0.05, 0.02 and 0.05%.
+(`runs/crossings.md`). After C3 the input pair got a dummy unit at each end of its row, and run C4
+(`HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of d793faa, beside one
+`make modulator`) ran it. DRC and LVS passed, capmatch read 0.05, 0.02 and 0.05%, and pm_ota1
+73.0 to 74.0 deg, but at ff_hot the modulator bench showed one late bit change, the latch flip of
+review R16 under gear, with start-up at 116.95 clocks, so `signoff/kauvet.toml` ended SIGNOFF
+FAIL. The dummies were taken out again (`doc/failures/gear-flip-with-dummies.md`), and the
+circuits and layout scripts of the last commit are those of C3.
 
 The README's and the datasheet's figures are those of C3. Its modulator figures at every corner
 equal L10's, and its offset and capmatch figures equal those of the extracted runs above.
