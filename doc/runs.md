@@ -43,8 +43,11 @@ documents and the crossings script. Every crossing met every row that its benche
 `make modulator`) ran it. DRC and LVS passed, capmatch read 0.05, 0.02 and 0.05%, and pm_ota1
 73.0 to 74.0 deg, but at ff_hot the modulator bench showed one late bit change, the latch flip of
 review R16 under gear, with start-up at 116.95 clocks, so `signoff/kauvet.toml` ended SIGNOFF
-FAIL. The dummies were taken out again (`doc/failures/gear-flip-with-dummies.md`), and the
-circuits and layout scripts of the last commit are those of C3.
+FAIL and `.ci/run` exited 2 after 43.4 minutes (its three faults were all caught). The dummies were taken out again (`doc/failures/gear-flip-with-dummies.md`), and the
+circuits and layout scripts of the last commit are those of C3. In a fresh clone of that
+commit, `make all`, pytest, `signoff run signoff/ota1.toml` (SIGNOFF PASS) and `signoff sim
+signoff/kauvet.toml capmatch noise ota2_loop` at every corner gave C3's figures to the last
+digit; the whole of CI was not run again on it.
 
 The README's and the datasheet's figures are those of C3. Its modulator figures at every corner
 equal L10's, and its offset and capmatch figures equal those of the extracted runs above.
