@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all env modulator test pytest signoff crossings clean
+.PHONY: all env modulator flow test pytest signoff crossings linearity spectrum clean
 all: env cosim layout
 
 include rtl/rules.mk
@@ -25,13 +25,17 @@ modulator: env cosim layout
 	$(SIGNOFF) sim signoff/kauvet.toml modulator --corner tt
 	$(PYTHON) benches/plot_modulator.py build/signoff/kauvet.sim.modulator/spec/modulator/tt/modulator.dat build/modulator_tt.png
 
+# cal_sar through the stock OpenROAD flow on sky130hd, about 2 minutes on 2 cores
+flow:
+	bash flow/run.sh
+
 pytest: env
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := signoff/ota1.toml signoff/kauvet.toml
 
 signoff: env cosim layout
-	@echo "signoff: every configuration at every corner with the planted faults, about 50 minutes on 8 cores"
+	@echo "signoff: every configuration at every corner with the planted faults, about an hour on 8 cores"
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
@@ -40,8 +44,17 @@ test: pytest signoff
 
 # supply, temperature and passives crossings of the corners, outside CI
 crossings: env cosim layout
-	@echo "crossings: ten runs of the modulator and offset benches, about 50 minutes on 8 cores"
+	@echo "crossings: fifteen runs of the modulator, offset and sndr benches, about 50 minutes on 8 cores"
 	$(PYTHON) benches/crossings.py
+
+# model records at every corner, outside CI
+linearity: env cosim layout
+	@echo "linearity: block simulations and 65 DC levels of the model at each corner, about 5 minutes"
+	$(PYTHON) benches/records.py linearity
+
+spectrum: env cosim layout
+	@echo "spectrum: block simulations, 2^20 clocks and an SNDR sweep of the model at each corner, about 10 minutes"
+	$(PYTHON) benches/records.py spectrum
 
 clean:
 	rm -rf build

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed. Each finding below is a case that
 fails under the plan as first written, worked through by hand at the corner where it
 bites. The plan was changed for each, and no limit was eased. The last column names the
-bench or run that covers it in this repository; where that bench is not built yet, the
-row says so and the part stands in ``signoff/pending``.
+bench or run that covers it in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +22,8 @@ row says so and the part stands in ``signoff/pending``.
      - serious
      - a1 = b1 = 0.25 (Cf1 = 16 pF), a2 = 0.5, b2 = 0.25 with its own Cd2. OTA1 then swings
        0.26 to 0.38 V per side.
-     - ``modulator`` bench at every corner (``convert``, ``out1_peak_mv``); ``sndr`` once
-       the model lands.
+     - ``modulator`` bench at every corner (``convert``, ``out1_peak_mv``); ``sndr``, whose
+       model takes each OTA's gain against its output level from a DC staircase.
    * - R2
      - During calibration, integrator 2 and Cs1's DAC switches pump charge into OTA1's
        open-loop outputs, worth 0.3 to 0.65 mV at the input, so the held word ends off.
@@ -73,7 +72,7 @@ row says so and the part stands in ``signoff/pending``.
      - The model-agreement row runs one input level per run, with the trim word forced.
        Each bench sets ``minutes`` from its measured time.
      - The bench times and seconds per clock in ``doc/runs.md`` and the CI wall time;
-       ``model_agreement`` is not built yet.
+       ``model_agreement`` runs nine runs of about 17 minutes each.
    * - R8
      - Stability shown only in phase 2 hides phase 1, where the feedback factor is near
        one and the load is light, so the margin falls by 20 to 30 degrees.
@@ -116,7 +115,7 @@ row says so and the part stands in ``signoff/pending``.
      - Folding sources carrying less than the tail cut off a cascode on full steering.
      - minor
      - Each folding source carries the whole tail.
-     - ``modulator`` settling, OTA1 slew in the model's block simulations (not built yet).
+     - ``modulator`` settling, OTA1 slew in the model's block simulations.
    * - R15
      - A noise source on Cs1's plate refers OTA noise with a gain of about 3, and a
        10 Gohm DC path adds about 25 uV.

@@ -9,6 +9,8 @@ module cal_sar_force (
   // dout = {cal_done, strobe_en, int_reset, ota_reset, cal, trim[5:0]}
   // The low three input bits match cal_sar_cosim, so a deck can swap the two wrappers.
   // With keep_word set, a forced run holds the word that cal_sar itself found.
+  // A forced run that converts starts from reset: rst_n low holds both integrators, and they
+  // are released at the first rising clock edge after rst_n rises, as at the end of calibration.
   logic       force_en;
   logic       force_cal;
   logic       keep_word;
@@ -19,6 +21,7 @@ module cal_sar_force (
   logic       int_reset;
   logic       strobe_en;
   logic       cal_done;
+  logic       restart;
 
   assign force_en = din[11];
   assign force_cal = din[10];
@@ -37,9 +40,17 @@ module cal_sar_force (
     .cal_done  (cal_done)
   );
 
+  always_ff @(posedge din[0] or negedge din[2]) begin
+    if (!din[2])
+      restart <= 1'b1;
+    else
+      restart <= 1'b0;
+  end
+
   always_comb begin
     if (force_en)
-      dout = {!force_cal, !force_cal, 1'b0, 1'b0, force_cal, keep_word ? trim : code};
+      dout = {!force_cal && !restart, !force_cal, !force_cal && restart, 1'b0, force_cal,
+              keep_word ? trim : code};
     else
       dout = {cal_done, strobe_en, int_reset, ota_reset, cal, trim};
   end

@@ -175,6 +175,28 @@ module tb_cal_sar;
     end
   endtask
 
+  task automatic expect_forced(input string name, input logic int_reset_want, input logic done_want);
+    logic [10:0] word;
+    word = {done_want, 1'b1, int_reset_want, 1'b0, 1'b0, force_code};
+    if (force_out !== word)
+      fail(name, -3, force_out, word);
+  endtask
+
+  task automatic apply_forced_reset();
+    @(posedge clk);
+    #500 rst_n = 1'b0;
+    #1 expect_forced("forced reset", 1'b1, 1'b0);
+    @(posedge clk);
+    #10 expect_forced("forced reset held", 1'b1, 1'b0);
+    @(negedge clk);
+    #500 rst_n = 1'b1;
+    #1 expect_forced("forced release before the edge", 1'b1, 1'b0);
+    @(posedge clk);
+    #10 expect_forced("forced release", 1'b0, 1'b1);
+    repeat (3) @(posedge clk);
+    #10 expect_forced("forced conversion", 1'b0, 1'b1);
+  endtask
+
   task automatic full_run(input real value);
     int previous;
     previous = failures;
@@ -238,6 +260,13 @@ module tb_cal_sar;
     keep_word = 1'b0;
     force_en = 1'b0;
     #10 check_wrappers(-2);
+
+    // Forced restart: integrators held through reset and released at the next rising edge
+    force_code = 6'd31;
+    force_cal = 1'b0;
+    force_en = 1'b1;
+    apply_forced_reset();
+    force_en = 1'b0;
 
     $display("failures = %0d", failures);
     $finish(0);

@@ -1,0 +1,243 @@
+"""Behavioural model of the modulator: the loop's difference equations, one term per non-ideality.
+
+Both integrators sample in phase 1 and integrate in phase 2, and the comparator decides as
+phase 1 ends, so in clock n, with y = +1 or -1,
+
+    y[n]    = sign(v2[n] + vc)
+    v1[n+1] = I1(v1[n], Cs1 (x[n] + vos1 + e1[n] - VREF y[n]))
+    v2[n+1] = I2(v2[n], Cs2 (v1[n] + vos2 + e2[n]) - Cd2 VREF y[n])
+
+with VREF the differential reference. One integration step I(v, q) of an OTA with feedback
+capacitor Cf and sampling capacitors Cs (all of them, Ctotal) takes the charge q and moves the
+output from v towards the level v' that satisfies charge conservation at the summing node,
+
+    v' + (1 + Ctotal/Cf) g(v') = v + g(v) + q/Cf,    g(v) = integral from 0 to v of dv/A(v),
+
+where A(v) is the OTA's DC gain at output level v. With a constant gain A this is the leaky
+integrator v' = p v + (Cs/Cf) A/(A + 1 + Cs/Cf) u, p = (A + 1)/(A + 1 + Cs/Cf), whose leak
+1 - p grows wherever the gain falls at the ends of the swing. The terms:
+
+- gain: A(v) from the OTA's DC sweep in its integrator;
+- settling: phase 2 lasts PHASE2_S; the output slews at the measured rate until it is within
+  slew times tau of its target, then settles with tau, and the remaining error is kept;
+- offsets: vos1 is OTA1's offset with the trim word (the word's step is already in it), vos2
+  OTA2's, vc the comparator's; an OTA's offset and noise reach its integrator's input with
+  unity gain through Cs;
+- capacitor ratios: Cs1, Cf1, Cs2, Cd2 and Cf2 as read from the simulated netlist;
+- noise e1: sampled kT/C of Cs1 (4kT/Cs1), OTA1's white noise sampled at the end of phase 2
+  (its floor times the loop's noise bandwidth) and OTA1's flicker noise shaped to the .noise
+  spectrum above the floor; e2 the same for Cs2, Cd2 and OTA2, referred to v1.
+
+The sequences are seeded. The summing node's own parasitic capacitance and the references'
+noise are left out.
+"""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from kauvet.noise import BOLTZMANN, white_floor
+
+FS = 256e3
+PHASE2_S = 1.85e-6
+VREF = 0.9
+FULL_SCALE = 0.72
+
+SCALARS = ("cs1_f", "cf1_f", "cs2_f", "cd2_f", "cf2_f",
+           "ota1_slew_v_per_s", "ota1_tau_s", "ota2_slew_v_per_s", "ota2_tau_s",
+           "ota1_offset_v", "ota2_offset_v", "comparator_offset_v",
+           "ota1_noise_bandwidth_hz", "ota2_noise_bandwidth_hz")
+TABLES = (("ota1_level_v", "ota1_gain"), ("ota2_level_v", "ota2_gain"),
+          ("ota1_noise_hz", "ota1_noise_v2_hz"), ("ota2_noise_hz", "ota2_noise_v2_hz"))
+POSITIVE = ("cs1_f", "cf1_f", "cs2_f", "cd2_f", "cf2_f", "ota1_slew_v_per_s", "ota1_tau_s",
+            "ota2_slew_v_per_s", "ota2_tau_s", "ota1_noise_bandwidth_hz", "ota2_noise_bandwidth_hz")
+
+
+class ModelError(ValueError):
+    """A block figure that the model cannot use."""
+
+
+@dataclass
+class Integrator:
+    """One integrator: its capacitors, its OTA's gain against level, settling and offset."""
+    sample_f: float
+    dac_f: float
+    feedback_f: float
+    level_v: np.ndarray
+    gain: np.ndarray
+    slew_v_per_s: float
+    tau_s: float
+    offset_v: float
+
+    def __post_init__(self):
+        self.level_v = np.asarray(self.level_v, dtype=float)
+        self.gain = np.asarray(self.gain, dtype=float)
+        order = np.argsort(self.level_v)
+        self.level_v, self.gain = self.level_v[order], self.gain[order]
+        if self.level_v.size < 3 or self.level_v.shape != self.gain.shape:
+            raise ModelError("the gain table is missing or its columns differ in length")
+        if np.any(np.diff(self.level_v) <= 0) or not self.level_v[0] < 0 < self.level_v[-1]:
+            raise ModelError("the gain table's levels must rise through zero without repeats")
+        if not np.all(np.isfinite(self.gain)) or np.any(self.gain <= 0):
+            raise ModelError("the gain table holds a gain that is not positive and finite")
+        total = self.sample_f + self.dac_f
+        # summing-node error g(v) and the charge balance F(v) = v + (1 + Ctotal/Cf) g(v)
+        grid = np.linspace(self.level_v[0], self.level_v[-1], 4001)
+        inverse = 1.0 / np.interp(grid, self.level_v, self.gain)
+        error = np.concatenate(([0.0], np.cumsum((inverse[1:] + inverse[:-1]) / 2 * np.diff(grid))))
+        error -= np.interp(0.0, grid, error)
+        self._grid = grid
+        self._error = error
+        self._balance = grid + (1 + total / self.feedback_f) * error
+
+    def summing_error(self, level):
+        """g(v): the input the OTA needs to hold its output at level v, without its offset."""
+        return float(np.interp(level, self._grid, self._error))
+
+    def leak(self, level=0.0):
+        """1 - p of the step at a level, from the local gain: (Cs/Cf)/(A + 1 + Ctotal/Cf)."""
+        gain = float(np.interp(level, self.level_v, self.gain))
+        total = (self.sample_f + self.dac_f) / self.feedback_f
+        return self.sample_f / self.feedback_f / (gain + 1 + total)
+
+    def step(self, level, charge):
+        """Output after phase 2, from the output before it and the charge q brought by the capacitors."""
+        target = level + self.summing_error(level) + charge / self.feedback_f
+        settled = float(np.interp(target, self._balance, self._grid))
+        return settled - self.settling_error(settled - level)
+
+    def settling_error(self, change):
+        """Part of an output change not reached by the end of phase 2: slewing, then one pole."""
+        size = abs(change)
+        knee = self.slew_v_per_s * self.tau_s
+        if size <= knee:
+            return change * math.exp(-PHASE2_S / self.tau_s)
+        slewing = size / self.slew_v_per_s - self.tau_s
+        if slewing >= PHASE2_S:
+            return math.copysign(size - self.slew_v_per_s * PHASE2_S, change)
+        return math.copysign(knee * math.exp(-(PHASE2_S - slewing) / self.tau_s), change)
+
+
+@dataclass
+class Parameters:
+    first: Integrator
+    second: Integrator
+    comparator_offset_v: float
+    temperature_c: float
+    noise: dict
+
+    @classmethod
+    def from_blocks(cls, figures, temperature_c):
+        """The model's parameters from the block simulations' figures (a flat dict).
+
+        The blocks give each offset as the input at which the output nulls (v(xp) - v(xn) of an
+        OTA, the comparator's input at its flip). Cs feeds the inverting input and the bit is
+        high above the flip, so the model's offsets are their negatives.
+        """
+        for name in SCALARS:
+            if name not in figures:
+                raise ModelError(f"the block figure {name} is missing")
+            try:
+                number = float(figures[name])
+            except (TypeError, ValueError):
+                raise ModelError(f"the block figure {name} is not a number: {figures[name]!r}") from None
+            if not math.isfinite(number):
+                raise ModelError(f"the block figure {name} is not finite")
+            if name in POSITIVE and number <= 0:
+                raise ModelError(f"the block figure {name} must be positive")
+        tables = {}
+        for first, second in TABLES:
+            for name in (first, second):
+                if name not in figures:
+                    raise ModelError(f"the block figure {name} is missing")
+            try:
+                tables[first] = np.asarray(figures[first], dtype=float)
+                tables[second] = np.asarray(figures[second], dtype=float)
+            except (TypeError, ValueError):
+                raise ModelError(f"the block table {first} is not numeric") from None
+            if tables[first].ndim != 1 or tables[first].shape != tables[second].shape or tables[first].size < 3:
+                raise ModelError(f"the block tables {first} and {second} do not pair up")
+            if not (np.all(np.isfinite(tables[first])) and np.all(np.isfinite(tables[second]))):
+                raise ModelError(f"the block table {first} holds a value that is not finite")
+        get = lambda name: float(figures[name])
+        first = Integrator(get("cs1_f"), 0.0, get("cf1_f"), tables["ota1_level_v"], tables["ota1_gain"],
+                           get("ota1_slew_v_per_s"), get("ota1_tau_s"), -get("ota1_offset_v"))
+        second = Integrator(get("cs2_f"), get("cd2_f"), get("cf2_f"), tables["ota2_level_v"], tables["ota2_gain"],
+                            get("ota2_slew_v_per_s"), get("ota2_tau_s"), -get("ota2_offset_v"))
+        noise = {stage: (tables[f"{stage}_noise_hz"], tables[f"{stage}_noise_v2_hz"],
+                         get(f"{stage}_noise_bandwidth_hz")) for stage in ("ota1", "ota2")}
+        return cls(first, second, -get("comparator_offset_v"), temperature_c, noise)
+
+    @classmethod
+    def ideal(cls, a1=0.25, a2=0.5, b2=0.25):
+        """The ideal loop: gain 1e12, instant settling, no offset, no noise."""
+        levels = np.array([-2.0, 0.0, 2.0])
+        gains = np.full(3, 1e12)
+        first = Integrator(a1, 0.0, 1.0, levels, gains, 1e12, 1e-15, 0.0)
+        second = Integrator(a2, b2, 1.0, levels, gains, 1e12, 1e-15, 0.0)
+        return cls(first, second, 0.0, 27.0, {})
+
+
+def flicker_sequence(frequency, psd, floor, cycles, rng):
+    """A sampled sequence whose one-sided spectrum is the part of psd above its white floor.
+
+    Below the lowest simulated frequency the density is carried on as 1/f. Each FFT bin gets a
+    complex Gaussian with variance psd N fs / 2, so the sequence's variance is the integral of
+    the density from fs/N to fs/2.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    excess = np.maximum(np.asarray(psd, dtype=float) - floor, 1e-300)
+    bins = np.fft.rfftfreq(cycles, 1 / FS)[1:]
+    inside = np.exp(np.interp(np.log(np.clip(bins, frequency[0], frequency[-1])),
+                              np.log(frequency), np.log(excess)))
+    density = np.where(bins < frequency[0], excess[0] * frequency[0] / bins, inside)
+    scale = np.sqrt(density * cycles * FS / 4)
+    spectrum = np.zeros(cycles // 2 + 1, dtype=complex)
+    spectrum[1:] = scale * (rng.standard_normal(bins.size) + 1j * rng.standard_normal(bins.size))
+    return np.fft.irfft(spectrum, cycles)
+
+
+def noise_sequences(params, cycles, seed):
+    """Input-referred noise of each integrator, e1 and e2, in V, from one seeded generator."""
+    rng = np.random.default_rng(seed)
+    kelvin = params.temperature_c + 273.15
+    first, second = params.first, params.second
+    sequences = []
+    for integrator, stage, ktc in (
+            (first, "ota1", 4 * BOLTZMANN * kelvin / first.sample_f),
+            (second, "ota2", 4 * BOLTZMANN * kelvin * (second.sample_f + second.dac_f) / second.sample_f ** 2)):
+        frequency, psd, bandwidth = params.noise[stage]
+        floor = white_floor(frequency, psd, 10e3, FS)
+        # an OTA's input noise reaches the summing node through all its capacitors
+        referral = (integrator.sample_f + integrator.dac_f) / integrator.sample_f
+        white = rng.standard_normal(cycles) * math.sqrt(ktc + (referral ** 2) * floor * bandwidth)
+        sequences.append(white + referral * flicker_sequence(frequency, psd, floor, cycles, rng))
+    return sequences
+
+
+def run(params, vin, cycles, noise=False, seed=1):
+    """Bitstream (+1/-1) of `cycles` clocks from reset for an input vin (V, scalar or per clock),
+    with both integrators' outputs before each decision."""
+    vin = np.broadcast_to(np.asarray(vin, dtype=float), (cycles,))
+    if noise:
+        e1, e2 = noise_sequences(params, cycles, seed)
+    else:
+        e1 = e2 = np.zeros(cycles)
+    first, second = params.first, params.second
+    vos1, vos2, vc = first.offset_v, second.offset_v, params.comparator_offset_v
+    v1 = v2 = 0.0
+    bits = np.empty(cycles, dtype=int)
+    out1, out2 = np.empty(cycles), np.empty(cycles)
+    for n in range(cycles):
+        out1[n], out2[n] = v1, v2
+        y = 1 if v2 + vc >= 0 else -1
+        bits[n] = y
+        charge1 = first.sample_f * (vin[n] + vos1 + e1[n] - VREF * y)
+        charge2 = second.sample_f * (v1 + vos2 + e2[n]) - second.dac_f * VREF * y
+        v1, v2 = first.step(v1, charge1), second.step(v2, charge2)
+    return bits, out1, out2
+
+
+def simulate(params, vin, cycles, noise=False, seed=1):
+    """The bitstream alone."""
+    return run(params, vin, cycles, noise, seed)[0]

@@ -1,0 +1,140 @@
+import math
+
+import numpy as np
+import pytest
+
+from kauvet import model
+from kauvet.model import ModelError, Parameters, VREF
+
+
+def block_figures(**changes):
+    """Block figures of a plausible corner: flat gains, fast settling, no offsets."""
+    levels = list(np.linspace(-1.0, 1.0, 41))
+    frequency = list(np.geomspace(0.1, 1e8, 91))
+    psd = [1e-16 + 1e-12 / f for f in frequency]
+    figures = {
+        "cs1_f": 4e-12, "cf1_f": 16e-12, "cs2_f": 0.5e-12, "cd2_f": 0.25e-12, "cf2_f": 1e-12,
+        "ota1_level_v": levels, "ota1_gain": [3000.0] * 41,
+        "ota2_level_v": levels, "ota2_gain": [1000.0] * 41,
+        "ota1_slew_v_per_s": 2e6, "ota1_tau_s": 80e-9, "ota2_slew_v_per_s": 1e6, "ota2_tau_s": 120e-9,
+        "ota1_offset_v": 0.0, "ota2_offset_v": 0.0, "comparator_offset_v": 0.0,
+        "ota1_noise_hz": frequency, "ota1_noise_v2_hz": psd, "ota1_noise_bandwidth_hz": 2e6,
+        "ota2_noise_hz": frequency, "ota2_noise_v2_hz": psd, "ota2_noise_bandwidth_hz": 1e6,
+    }
+    figures.update(changes)
+    return figures
+
+
+def test_ideal_loop_shapes_its_error_by_second_difference():
+    params = Parameters.ideal()
+    cycles = 3000
+    vin = 0.3 * np.sin(2 * np.pi * np.arange(cycles) / 700)
+    bits, out1, out2 = model.run(params, vin, cycles)
+    error = bits - out2 / (0.25 * 0.5 * VREF)
+    shaped = error[2:] - 2 * error[1:-1] + error[:-2]
+    assert np.allclose(bits[2:], vin[:-2] / VREF + shaped, atol=1e-9)
+
+
+@pytest.mark.parametrize("vin", [0.4, -0.4, 0.0, 0.123])
+def test_ideal_mean_is_input_over_vref(vin):
+    bits = model.simulate(Parameters.ideal(), vin, 8192)
+    assert np.mean(bits) * VREF == pytest.approx(vin, abs=0.5e-3)
+
+
+def test_gain_lowered_by_four_raises_leak_by_four():
+    levels, a = np.array([-1.0, 0.0, 1.0]), 0.25
+    high = model.Integrator(a, 0.0, 1.0, levels, np.full(3, 2000.0), 1e12, 1e-15, 0.0)
+    low = model.Integrator(a, 0.0, 1.0, levels, np.full(3, 500.0), 1e12, 1e-15, 0.0)
+    leak = lambda integrator: 1 - integrator.step(0.2, 0.0) / 0.2
+    assert leak(high) == pytest.approx(a / (2000 + 1 + a), rel=1e-3)
+    assert leak(low) / leak(high) == pytest.approx(4.0, rel=2e-3)
+    assert low.leak() / high.leak() == pytest.approx(4.0, rel=2e-3)
+
+
+def test_leak_grows_where_gain_falls():
+    levels = np.linspace(-1, 1, 21)
+    gains = 3000 * np.exp(-(levels / 0.5) ** 4)
+    integrator = model.Integrator(0.25, 0.0, 1.0, levels, gains, 1e12, 1e-15, 0.0)
+    assert integrator.leak(0.8) > 5 * integrator.leak(0.0)
+    step_out = lambda level: 1 - integrator.step(level, 0.0) / level
+    assert step_out(0.8) > 5 * step_out(0.05)
+
+
+def test_step_moves_by_the_charge_ratio():
+    integrator = model.Integrator(4e-12, 0.0, 16e-12, [-1, 0, 1], [1e9, 1e9, 1e9], 1e12, 1e-15, 0.0)
+    assert integrator.step(0.1, 4e-12 * 0.2) == pytest.approx(0.15, abs=1e-7)
+    assert integrator.step(0.1, -4e-12 * 0.2) == pytest.approx(0.05, abs=1e-7)
+
+
+def test_settling_error_slew_then_pole():
+    integrator = model.Integrator(1.0, 0.0, 1.0, [-1, 0, 1], [1e9] * 3, 0.1e6, 100e-9, 0.0)
+    # slewing all of phase 2: 0.1 V/us for 1.85 us
+    assert integrator.settling_error(0.4) == pytest.approx(0.4 - 0.185, rel=1e-9)
+    assert integrator.settling_error(-0.4) == pytest.approx(-(0.4 - 0.185), rel=1e-9)
+    # within slew times tau: one pole from the start
+    assert integrator.settling_error(5e-3) == pytest.approx(5e-3 * math.exp(-18.5), rel=1e-9)
+    # slewing for 0.9 us, then settling for 0.95 us from 10 mV
+    assert integrator.settling_error(0.1) == pytest.approx(0.01 * math.exp(-9.5), rel=1e-6)
+
+
+def test_first_offset_shifts_the_mean_by_its_negative():
+    params = Parameters.from_blocks(block_figures(ota1_offset_v=5e-3), 27.0)
+    bits = model.simulate(params, 0.2, 16384)
+    assert np.mean(bits) * VREF == pytest.approx(0.2 - 5e-3, abs=0.3e-3)
+
+
+def test_block_figures_give_a_working_loop():
+    params = Parameters.from_blocks(block_figures(), 27.0)
+    assert params.first.sample_f / params.first.feedback_f == pytest.approx(0.25)
+    bits = model.simulate(params, -0.4, 8192)
+    assert np.mean(bits) * VREF == pytest.approx(-0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["cs1_f", "ota1_gain", "ota2_tau_s", "comparator_offset_v", "ota1_noise_hz"])
+def test_missing_block_figure_fails(name):
+    figures = block_figures()
+    del figures[name]
+    with pytest.raises(ModelError, match=name):
+        Parameters.from_blocks(figures, 27.0)
+
+
+@pytest.mark.parametrize("changes", [
+    {"ota1_slew_v_per_s": "fast"},
+    {"ota1_tau_s": float("nan")},
+    {"cf1_f": -16e-12},
+    {"ota2_gain": [1000.0] * 40},
+    {"ota1_gain": [3000.0] * 40 + [0.0]},
+    {"ota1_level_v": list(np.linspace(0.1, 1.0, 41))},
+])
+def test_garbled_block_figure_fails(changes):
+    with pytest.raises(ModelError):
+        Parameters.from_blocks(block_figures(**changes), 27.0)
+
+
+def test_flicker_sequence_carries_its_band_power():
+    rng = np.random.default_rng(7)
+    frequency = np.geomspace(0.1, 1e8, 91)
+    floor, corner = 1e-16, 1e-12
+    psd = floor + corner / frequency
+    count = 2 ** 16
+    low, high = model.FS / count, model.FS / 2
+    powers = [np.var(model.flicker_sequence(frequency, psd, floor, count, rng)) for _ in range(20)]
+    assert np.mean(powers) == pytest.approx(corner * math.log(high / low), rel=0.1)
+
+
+def test_noise_of_the_first_stage_matches_kt_over_c_and_floor():
+    params = Parameters.from_blocks(block_figures(), 27.0)
+    e1, _ = model.noise_sequences(params, 2 ** 16, seed=3)
+    kelvin = 300.15
+    white = 4 * 1.380649e-23 * kelvin / 4e-12 + 1e-16 * 2e6
+    high = e1 - np.convolve(e1, np.ones(64) / 64, mode="same")
+    assert np.var(high[100:-100]) == pytest.approx(white * 63 / 64, rel=0.1)
+
+
+def test_noise_is_seeded():
+    params = Parameters.from_blocks(block_figures(), 27.0)
+    first = model.simulate(params, 0.1, 4096, noise=True, seed=5)
+    again = model.simulate(params, 0.1, 4096, noise=True, seed=5)
+    other = model.simulate(params, 0.1, 4096, noise=True, seed=6)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)

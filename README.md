@@ -22,52 +22,62 @@ of its first amplifier at every power-up by a SAR search through a 6-bit current
 ## Results
 
 OTA1 with its trim DAC and CMFB is drawn, placed and routed by a mixed-integer program, and
-extracted. Every figure below comes from run C3 in [doc/runs.md](doc/runs.md), the whole of CI
+extracted. Every figure below comes from run C6 in [doc/runs.md](doc/runs.md), the whole of CI
 at one commit, with OTA1 as the extracted core, every other block as schematic transistors, and
-`cal_sar` running through d_cosim in the modulator and offset benches. The capacitance balance
-rows sum the extracted netlist itself. Every bench runs with ngspice's gear integration. A row
-whose part is not built stands in `signoff/pending` with its reason.
+`cal_sar` running through d_cosim in the modulator and offset benches. The sndr row comes from
+the Python model with its parameters from block simulations at the corner, and the
+model_agreement row sets the model against the transistors. Every bench runs with ngspice's
+gear integration. [doc/datasheet.md](doc/datasheet.md) gives the same figures with the
+operation of the IP and its plots.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 0.78 | 6.25 | 6.25 | met |
-| circuit part of that error (printed) | | -0.22 | -0.21 | -0.21 | printed |
-| late_bit_changes (printed, must be 0) | | 0 | 0 | 0 | printed |
-| cal_clocks: reset release to cal_done | at most 96 clocks | 75.75 | 75.75 | 75.75 | met |
-| power while converting | at most 250 uW (tt) | 151 | | | met |
-| startup: both OTA output common modes within 50 mV | at most 32 clocks | 3.95 | 1.95 | 4.95 | met |
-| held_code (modulator), out1_peak_mv | no limit | 31, 373 | 31, 356 | 31, 383 | printed |
-| offset_trimmed | at most 0.5 mV | 0.298 | 0.263 | 0.320 | met |
-| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.256 | | | met |
-| offset_untrimmed_sigma (stretch) | no limit | 0.458 mV | | | printed |
-| trim_half_range (stretch), mean of 16 at tt | no limit | 9.20 mV | 8.83 | 9.85 | printed |
-| goal trim_cover_sigma | at least 4 | 20.1 | | | met |
-| noise, in band | at most 12 uVrms | 6.02 | 5.58 | 6.53 | met |
-| noise_stretch (stretch) | at most 8 uVrms | 6.02 | 5.58 | 6.53 | met |
-| pm_ota1 (both configurations) | at least 60 deg | 73.5 | 74.0 | 72.9 | met |
-| pm_cm_ota1 | at least 45 deg | 58.2 | 55.3 | 59.3 | met |
-| pm_ota2 | at least 60 deg | 81.3 | 81.4 | 81.2 | met |
-| pm_cm_ota2 | at least 45 deg | 83.6 | 85.1 | 84.0 | met |
-| cap_match_in, _fold, _out | at most 1 % | 0.169, 0.093, 0.047 | | | met |
-| logic_bench: failed checks | at most 0 | 0 | | | met |
-| logic_reset: unknown outputs | at most 0 | 0 | | | met |
-| sndr, model_agreement | | | | | not built: the model |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built: the logic's flow |
+| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 0.78 | 6.25 | 6.25 | extracted |
+| circuit part of that error (printed) | | -0.22 | -0.21 | -0.21 | extracted |
+| late_bit_changes (printed, must be 0) | | 0 | 0 | 0 | extracted |
+| cal_clocks: reset release to cal_done | at most 96 clocks | 75.75 | 75.75 | 75.75 | extracted |
+| power while converting | at most 250 uW (tt) | 151 | | | extracted |
+| startup: both OTA output common modes within 50 mV | at most 32 clocks | 3.95 | 1.95 | 4.95 | extracted |
+| held_code (modulator), out1_peak_mv | no limit | 31, 373 | 31, 356 | 31, 383 | extracted |
+| offset_trimmed | at most 0.5 mV | 0.298 | 0.263 | 0.320 | extracted |
+| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.256 | | | extracted |
+| offset_untrimmed_sigma (stretch) | no limit | 0.458 mV | | | extracted |
+| trim_half_range (stretch), mean of 16 at tt | no limit | 9.20 mV | 8.83 | 9.85 | extracted |
+| goal trim_cover_sigma | at least 4 | 20.1 | | | extracted |
+| noise, in band, estimate from .noise | at most 12 uVrms | 6.02 | 5.58 | 6.53 | extracted |
+| noise_stretch (stretch) | at most 8 uVrms | 6.02 | 5.58 | 6.53 | extracted |
+| sndr at -3 dBFS | at least 86 dB | 95.4 | 96.2 | 94.7 | model |
+| sndr_stretch (stretch) | at least 90 dB | 95.4 | 96.2 | 94.7 | model |
+| in-band noise of the model (printed) | | 6.06 | 5.59 | 6.58 | model |
+| model_agreement, worst of 0 and +/-0.4 V | at most 2 % FS | 0.98 | 0.98 | 0.98 | model and extracted |
+| pm_ota1 (both configurations) | at least 60 deg | 73.5 | 74.0 | 72.9 | extracted |
+| pm_cm_ota1 | at least 45 deg | 58.2 | 55.3 | 59.3 | extracted |
+| pm_ota2 | at least 60 deg | 81.3 | 81.4 | 81.2 | schematic |
+| pm_cm_ota2 | at least 45 deg | 83.6 | 85.1 | 84.0 | schematic |
+| cap_match_in, _fold, _out | at most 1 % | 0.169, 0.093, 0.047 | | | extracted |
+| logic_bench: failed checks | at most 0 | 0 | | | RTL |
+| logic_reset: unknown outputs | at most 0 | 0 | | | RTL |
+| flow_setup_slack, flow_hold_slack (slow and fast Liberty, 5% derate) | at least 0 ns | 1851, 0.162 | | | routed logic |
+| flow_violations: routing DRC and antenna | at most 0 | 0 | | | routed logic |
+
+The model's in-band noise stands beside the noise bench's estimate: 6.06 against 6.02 uVrms at
+tt, 5.59 against 5.58 at ss_cold and 6.58 against 6.53 at ff_hot. Both rest on the same
+.noise spectra and kT/C, but the model takes them through the loop as seeded sequences.
 
 `signoff/ota1.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck
-and Magic's rules, an LVS match, and pm_ota1 on the extracted core (the same figures as above),
-with SIGNOFF PASS in C3.
+and Magic's rules, an LVS match, and pm_ota1 on the extracted core (the same figures as above).
 
 The conversion error of a 256-cycle window carries an end-state term of about +1 or -6 mV, set
 by where integrator 1 stands when the window closes. The modulator bench therefore also fits
 integrator 1's clock-to-clock step against the bit and prints the circuit's own part of the
 error: -0.22 mV at tt and -0.21 mV at ss_cold and ff_hot, with the DAC's share of the step
-within 0.014% of its ideal value. The supply and temperature crossings and the passives
-crossings of the corners are in `runs/crossings.md`.
+within 0.014% of its ideal value. The supply, temperature and passives crossings of the corners
+are in `runs/crossings.md` (modulator and offset) and `runs/crossings-sndr.md` (sndr), and the
+model's linearity and long spectra in `runs/linearity.md` and `runs/spectrum.md`.
 
 ![bitstream and both integrator outputs at tt](doc/modulator_tt.png)
 
-The plot is drawn from run L10's waveform at tt, which gave the same figures as C3 at tt.
+The plot is drawn from run L10's waveform at tt, which gave the same figures as C6 at tt.
 
 ## Commands
 
@@ -78,24 +88,32 @@ writes `build/modulator_tt.png` (bitstream and both integrator outputs). It take
     make modulator
 
 The tests run pytest, then sign-off of every configuration, then print the open items. They
-take about 50 minutes on 8 cores after the set-up:
+take about an hour on 8 cores after the set-up:
 
     make test
 
 Both commands first make what they need: the Python environment in `.venv` (numpy, scipy,
 matplotlib and pytest from PyPI), the d_cosim libraries of `cal_sar`, and the drawn core of
 OTA1 (`make layout`, a few minutes). `.ci/run` checks the machine's tools and then runs
-`make all` and `make test`. The crossings of the corners are recorded by `make crossings`
-(about 50 minutes on 8 cores, not part of CI) in `runs/crossings.md`.
+`make all` and `make test`. Outside CI, `make crossings` records the crossings of the corners
+in `runs/crossings.md` (about 50 minutes on 8 cores), and `make linearity` and `make spectrum`
+record the model's bitstream mean at 65 DC levels and its 2^20-clock spectra and SNDR against
+level at every corner in `runs/` (about 5 and 10 minutes).
+
+`make flow` takes `cal_sar` through the stock OpenROAD flow on sky130hd (`flow/run.sh`, about
+2 minutes on 2 cores) and leaves its results, reports and logs in `build/flow`. The
+`logic_flow` bench runs it and prints the worst setup and hold slack over the slow and fast
+corners and the count of routing DRC and antenna violations.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE d_cosim, Verilator (through `ngspice vlnggen`),
-Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib
-and pytest, and `signoff`, the sign-off tool that judges every bench against the
-specification's limits in `signoff/kauvet.limits.toml`. The last line of `signoff run` is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`.
+Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, the OpenROAD flow scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`) with their OpenROAD and Yosys, Python 3.11 with
+numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off tool that judges every
+bench against the specification's limits in `signoff/kauvet.limits.toml`. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`.
 
 ## Repository
 
@@ -103,8 +121,11 @@ failed stands in `signoff/pending`.
 |---|---|
 | circuits/ | one SPICE subcircuit a file, and the top level `kauvet` |
 | rtl/ | `cal_sar.sv`, its d_cosim wrappers and their make rules |
+| flow/ | OpenROAD flow configuration, constraints and run script of `cal_sar` |
 | benches/ | ngspice decks and the command benches |
-| kauvet/ | Python package: measurements, noise estimate, capacitance balance |
+| kauvet/ | Python package: the model and its block simulations, measurements, noise estimate, spectrum, capacitance balance, MILP placer, flow reports |
+| layout/ | Magic Tcl of the drawn core |
+| runs/ | records of the crossings and of the model's long runs |
 | signoff/ | sign-off configuration, the locked limits, the open items |
 | tests/ | pytest, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, plots |

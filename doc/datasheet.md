@@ -16,17 +16,34 @@ then converts with the trim word held.
 | iref | input | 10 uA sunk by the system from a diode-connected PMOS |
 | clk | input | 256 kHz, 50% duty; phase 1 while high |
 | rst_n | input | active low, asynchronous assertion |
-| bitstream | output | one bit per clock, valid from the falling clock edge through phase 2 |
+| bitstream | output | one bit per clock while cal_done is high |
 | cal_done | output | high once the trim word is held and the loop converts |
 
 ## Operation
 
-After rst_n rises the logic waits 32 clocks for the bias and both common-mode loops. It then
-shorts OTA1's inputs to VCMI, opens its feedback capacitor at the summing node, routes its
-outputs to the comparator, and holds every input, DAC and sampling switch of both integrators
-open. Six decisions of seven clocks each (two with the outputs shorted, four of open-loop
-amplification, one strobe) set the 6-bit offset-binary trim word, MSB first. Two more clocks
-reset both integrators with the loop closed, and cal_done rises 76 clocks after reset release.
+While converting, both integrators sample in phase 1 (clk high) and integrate in phase 2. The
+comparator decides at the falling clock edge, on the second integrator's output, and its SR
+latch holds the bit until the next decision, so the bit is valid from about 20 ns after a
+falling edge up to the next falling edge. The rising clock edge, in the middle of that window,
+is the place to sample it. A high bit means that the input was above the running estimate,
+and the bitstream mean on a +1/-1 scale is Vin/VREF: +0.4 V gives 0.444. The loop starts from
+reset when cal_done rises, and a 256-clock mean from there is within one bit (7 mV) of the
+input at every corner.
+
+At power-up the logic waits 32 clocks after rst_n rises for the bias and both common-mode
+loops. It then shorts OTA1's inputs to VCMI, opens its feedback capacitor at the summing node,
+routes its outputs to the comparator, and holds every input, DAC and sampling switch of both
+integrators open. Six decisions of seven clocks each (two with the outputs shorted, four of
+open-loop amplification, one strobe) set the 6-bit offset-binary trim word, MSB first. Two more
+clocks reset both integrators with the loop closed, and cal_done rises 76 clocks after reset
+release. The bitstream before cal_done carries the calibration's decisions and is not a
+conversion.
+
+![calibration at tt](calibration_tt.png)
+
+The calibration transient above is drawn by `benches/plot_results.py calibration` from the tt
+waveform of the modulator bench in run C5 (OTA1 extracted). The first decision clears the MSB,
+and the word climbs back to 31.
 
 | Block | Contents |
 |---|---|
@@ -37,66 +54,118 @@ reset both integrators with the loop closed, and cal_done rises 76 clocks after 
 | comparator | StrongARM with SR latch, strobed at the falling clock edge |
 | clockgen | non-overlapping and delayed phases, DAC gating, strobe |
 | calmux | routes OTA1 (calibration) or OTA2 (conversion) to the comparator |
-| cal_sar | start-up sequence and SAR search (SystemVerilog) |
+| cal_sar | start-up sequence and SAR search (SystemVerilog, 93 cells on sky130hd) |
 
 ## Drawn core
 
 OTA1 with its trim DAC and CMFB is drawn by `layout/groups.tcl` and `layout/ota1.tcl` from the
 kit's device generators, in six groups centred on one vertical axis: the input pair as an
-ABBABAAB common-centroid row (its end dummies are still open), the tail, the NMOS and PMOS source and cascode
-stacks, the CMFB with the load capacitors, and the trim DAC's unit array between the folding
-nodes. The mixed-integer program in `kauvet/placer.py` places the groups and routes the three
-paired nets on met2 at one equivalent length each (16.2, 199.55 and 147.85 um). The core is
-218.5 by 363 um inside its supply trunks (81,884 um2 with them).
+ABBABAAB common-centroid row, the tail, the NMOS and PMOS source and cascode stacks, the CMFB
+with the load capacitors, and the trim DAC's unit array between the folding nodes. The
+mixed-integer program in `kauvet/placer.py` places the groups and routes the three paired nets
+on met2 at one equivalent length each (16.2, 199.55 and 147.85 um). The core is 218.5 by 363 um
+inside its supply trunks (81,884 um2 with them).
 
 ![drawn core of OTA1](ota1_layout.png)
 
-The picture is drawn by `layout/picture.py` from `build/layout/ota1.gds`, as built for run C3.
+The picture is drawn by `layout/picture.py` from `build/layout/ota1.gds`.
+
+## Model
+
+`kauvet/model.py` runs the loop's difference equations clock by clock. Each integrator step
+conserves charge at the summing node with the OTA's DC gain taken at its output level, then
+slews and settles through phase 2. OTA1's offset at the held word, OTA2's offset and the
+comparator's threshold shift the loop, and seeded sequences add sampled kT/C, each OTA's white
+noise over its loop's noise bandwidth and its flicker noise shaped to its .noise spectrum.
+`kauvet/blocks.py` gives the parameters from four block simulations at the corner, on the
+extracted OTA1: a clocked run of both integrators with a step in phase 2 (slew rate and time
+constant), the comparator's threshold found by a search, a DC staircase of both OTAs held in
+phase 2 (gain against output level and offset), and .noise and .ac with the capacitors read
+from the netlist. At tt OTA1's gain is 11,550 at zero and falls to half at +/-0.84 V
+differential, its slew rate is 4.3 V/us and its settling time constant 39 ns.
+
+The sndr bench runs the model with noise for 2^19 clocks with a -3 dBFS sine at 61 bins (59.6
+Hz) and a Hann window, and counts bins 2 to 256 (0.98 to 250 Hz) with the signal's three bins
+as signal. The model_agreement bench runs the whole modulator on transistors from reset with
+the word forced to 31 (the word that calibration holds at every corner), and the model,
+without noise since the transistors are silent in transient, from the same reset over the same
+256 clocks.
+
+![output spectrum, model at the worst corner](spectrum.png)
+
+![SNDR against input level, model](sndr_level.png)
+
+The spectrum and the level sweep are drawn by `make spectrum` (`benches/records.py`), whose
+figures are in `runs/spectrum.md`; `make linearity` writes the bitstream mean at 65 DC levels
+to `runs/linearity.md`.
 
 ## Results
 
-All figures are from run C3 in `doc/runs.md`, the whole of CI at one commit. OTA1 is the
+The figures come from run C6 in `doc/runs.md`, the whole of CI at one commit. OTA1 is the
 extracted core (drawn from the kit's generators, capacitance extracted by Magic), every other
 block is schematic transistors, and the calibration logic runs through d_cosim. Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance), ff_hot (ff, 1.98 V,
-70 C, low resistance and capacitance).
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98
+V, 70 C, low resistance and capacitance).
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Conversion error | +0.4 V, 256-cycle bitstream mean | 0.78 mV | 6.25 mV | 6.25 mV | 14.4 mV max |
-| Circuit part of the conversion error | fit of integrator 1's steps | -0.22 mV | -0.21 mV | -0.21 mV | |
-| Calibration time | reset release to cal_done | 75.75 clocks | 75.75 | 75.75 | 96 max |
-| Supply power | converting | 151 uW | | | 250 uW max at tt |
-| Start-up | both output common modes within 50 mV | 3.95 clocks | 1.95 | 4.95 | 32 max |
-| Trimmed offset | held word, DC bench | 0.298 mV | 0.263 mV | 0.320 mV | 0.5 mV max |
-| Trimmed offset, mismatch | 16 fixed seeds at tt | worst 0.256 mV | | | 0.5 mV max |
-| Untrimmed offset sigma | code 32, 16 seeds | 0.458 mV | | | |
-| Trim half range | codes 0 to 63 | 9.20 mV (mean of 16) | 8.83 mV | 9.85 mV | |
-| Input-referred noise | 0.5 to 250 Hz, estimate | 6.02 uVrms | 5.58 uVrms | 6.53 uVrms | 12 uVrms max |
-| OTA1 phase margin | worse of both phases, extracted | 73.5 deg | 74.0 | 72.9 | 60 min |
-| OTA1 common-mode phase margin | worst of four configurations | 58.2 deg | 55.3 | 59.3 | 45 min |
-| OTA2 phase margin | worse of both phases | 81.3 deg | 81.4 | 81.2 | 60 min |
-| OTA2 common-mode phase margin | worse of both phases | 83.6 deg | 85.1 | 84.0 | 45 min |
-| Capacitance balance of OTA1 | inp/inn, foldp/foldn, outp/outn, extracted | 0.17, 0.09, 0.05 % | | | 1 % max |
-| OTA1 output swing | largest excursion from VCMO, converting | 373 mV | 356 mV | 383 mV | |
+| Parameter | Condition | Source | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Conversion error | +0.4 V, 256-cycle bitstream mean | extracted | 0.78 mV | 6.25 mV | 6.25 mV | 14.4 mV max |
+| Circuit part of the conversion error | fit of integrator 1's steps | extracted | -0.22 mV | -0.21 mV | -0.21 mV | |
+| Calibration time | reset release to cal_done | extracted | 75.75 clocks | 75.75 | 75.75 | 96 max |
+| Supply power | converting | extracted | 151 uW | | | 250 uW max at tt |
+| Start-up | both output common modes within 50 mV | extracted | 3.95 clocks | 1.95 | 4.95 | 32 max |
+| Trimmed offset | held word, DC bench | extracted | 0.298 mV | 0.263 mV | 0.320 mV | 0.5 mV max |
+| Trimmed offset, mismatch | 16 fixed seeds at tt | extracted | worst 0.256 mV | | | 0.5 mV max |
+| Untrimmed offset sigma | code 32, 16 seeds | extracted | 0.458 mV | | | |
+| Trim half range | codes 0 to 63 | extracted | 9.20 mV (mean of 16) | 8.83 mV | 9.85 mV | |
+| Input-referred noise | 0.5 to 250 Hz, estimate from .noise | extracted | 6.02 uVrms | 5.58 uVrms | 6.53 uVrms | 12 uVrms max |
+| SNDR | -3 dBFS, 0.5 to 250 Hz | model | 95.4 dB | 96.2 dB | 94.7 dB | 86 dB min |
+| In-band noise of the model | same run, without harmonics | model | 6.06 uVrms | 5.59 uVrms | 6.58 uVrms | |
+| Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean | model and extracted | 0.98 % FS | 0.98 % FS | 0.98 % FS | 2 % FS max |
+| OTA1 phase margin | worse of both phases | extracted | 73.5 deg | 74.0 | 72.9 | 60 min |
+| OTA1 common-mode phase margin | worst of four configurations | extracted | 58.2 deg | 55.3 | 59.3 | 45 min |
+| OTA2 phase margin | worse of both phases | schematic | 81.3 deg | 81.4 | 81.2 | 60 min |
+| OTA2 common-mode phase margin | worse of both phases | schematic | 83.6 deg | 85.1 | 84.0 | 45 min |
+| Capacitance balance of OTA1 | inp/inn, foldp/foldn, outp/outn | extracted | 0.17, 0.09, 0.05 % | | | 1 % max |
+| OTA1 output swing | largest excursion from VCMO, converting | extracted | 373 mV | 356 mV | 383 mV | |
+| Logic testbench, reset test | failed checks, unknown outputs | RTL | 0, 0 | | | 0 max |
+| Logic timing | worst setup and hold slack, slow and fast Liberty with 5% derate | routed logic | 1851 ns, 0.162 ns | | | 0 min |
+| Logic routing | DRC and antenna violations | routed logic | 0 | | | 0 max |
 
-The noise figure is an estimate (ngspice has no periodic noise analysis): the input-referred
-spectrum of OTA1 in its integrating phase over the band, plus its white floor folded by the
-ratio of the loop's dominant-pole noise bandwidth to fs/2, plus 4kT/(Cs1 OSR).
+The noise figure is an estimate, as ngspice has no periodic noise analysis: the
+input-referred spectrum of OTA1 in its integrating phase over the band, plus its white floor
+folded by the ratio of the loop's dominant-pole noise bandwidth to fs/2, plus 4kT/(Cs1 OSR).
+The model's in-band noise comes from the same parts, taken through the loop, and sits within
+0.05 uVrms of it at every corner.
+
+![offsets of the mismatch samples](offset_mc.png)
+
+The offsets of the 16 mismatch samples are drawn by `benches/plot_results.py offset` from the
+offset bench's runs in C5, whose netlists are those of C6.
 
 ## Known limits
 
 - The conversion error of a 256-cycle window carries an end-state term of up to about 6 mV of
   either sign, set by where integrator 1 stands when the window closes. The circuit's own part,
-  from the fit of integrator 1's steps, is under 0.3 mV at every corner (run C3), so the
-  conversion row has margin at every corner. An earlier report of 11 mV of circuit error at
-  ff_hot came from the simulator's trapezoidal rule flipping the latched comparator, not from
-  the circuit (`doc/failures/ff-hot-incomplete-steps.md`).
+  from the fit of integrator 1's steps, is under 0.3 mV at every corner.
 - With no mismatch the untrimmed offset is within 0.03 mV of zero, and the first decision of
   the search meets a residual that the comparator can take either way. A binary search does
   not recover a wrong first bit, so the calibration holds code 31 where code 32 is nearest, and
   the trimmed offset is one LSB, 0.26 to 0.32 mV, inside the 0.5 mV limit.
-- The noise figure is an estimate from .noise, as ngspice has no periodic noise analysis.
-- SNDR, agreement of a model with the transistors, and the logic's place-and-route flow are not
-  built yet.
-- The mismatch run covers 16 fixed seeds at tt only.
+- The first decision after the integrators' reset sees almost nothing on the second
+  integrator, so its sign is set by residual charge that the model does not carry. The model's
+  and the transistors' bitstreams agree for 0 to 88 clocks and then differ bit by bit, and their
+  256-cycle means differ by one bit (0.98% of full scale) at most.
+- In the comparator's block simulation, at ngspice's default reltol of 1e-3, the threshold read
+  0.49 mV, 1.46 mV and beyond -8 mV in three tries of the bench, against under a microvolt at
+  1e-5, which that block simulation now uses. The transient benches of the whole modulator run at 1e-3 with gear, so their decisions
+  near the threshold carry that numerical offset. The loop shapes a comparator offset like
+  quantization noise.
+- At ss_cold the NMOS switches that take Cs2's input plates to VCMO reach about 130 kohm, so
+  integrator 2 settles with a 104 ns time constant against 49 ns at tt. That is still 18 time
+  constants in phase 2.
+- The input pair has no dummy units at the ends of its row. Drawn, they passed DRC and LVS,
+  but the whole modulator then showed a latch flip under gear at ff_hot
+  (`doc/failures/gear-flip-with-dummies.md`), so they wait for a tighter integration.
+- The model leaves out the summing nodes' parasitic capacitance, the references' noise and the
+  comparator's noise. The mismatch run covers 16 fixed seeds at tt only.

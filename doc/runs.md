@@ -1,9 +1,27 @@
 # Run record
 
-The README and the datasheet take their figures from run C3, the whole of CI at one commit on
+The README and the datasheet take their figures from run C6, the whole of CI at one commit on
 a clean clone, in which OTA1 is the extracted core and every other block is schematic. The
 runs below were made on this machine with 8 cores, one thread per ngspice process and the
 fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
+
+## Model, agreement and logic flow
+
+Runs M1 to M8 were made from the working tree after commit ba6e8c4, on the circuits and layout
+of C3 with OTA1 extracted, each with an `--out` folder of its own.
+
+| Run | Command | Wall time | Figures |
+|---|---|---|---|
+| M1 | `signoff sim signoff/kauvet.toml sndr --corner C`, C = tt, ss_cold, ff_hot | about 1.5 min, 3 at once | sndr 95.43, 96.15 and 94.72 dB; model in-band noise 6.06, 5.59 and 6.58 uVrms; OTA1 gain at zero 81.25, 81.31 and 80.99 dB |
+| M2 | the transistor run of `model_agreement` alone (its deck, through a temporary command line that skipped the block simulations and the model) at tt, ss_cold and ff_hot and vin = 0, +0.4 and -0.4 V | 14 to 17 min each, 4 at once | transistor means: tt 0.4375, 0 and -0.4375; ss_cold 0.4453, 0 and -0.4453; ff_hot 0.4375, 0 and -0.4453 |
+| M3 | the model over 256 clocks from reset with M1's block figures, against M2's bitstreams | seconds | difference 0 or 0.98% FS (one bit) at every point; the bitstreams agree for 0 to 88 clocks before they part |
+| M4 | `signoff sim signoff/kauvet.toml model_agreement --corner tt --at vin=0.4`, the whole bench | 24 min, 14 of them the transistor run, beside M2 and M7 | error 0% FS, transistor and model means 0.4375, first 88 bits equal (as in M3) |
+| M5 | M1 on a copy of the working tree with `tests/faults/bias_cascode_swapped.patch` applied | about 1.5 min, 3 at once | sndr 74.59, 75.06 and 74.23 dB; OTA1 gain at zero 32.9, 33.0 and 32.9 dB |
+| M6 | `signoff sim signoff/kauvet.toml logic_flow` | 84 s | setup slack 1851.25 ns, hold slack 0.162 ns, violations 0 |
+| M7 | `python3 benches/crossings.py sndr` | about 4 min | `runs/crossings-sndr.md`: sndr 95.12 to 95.72 dB at the five crossings |
+| M8 | `make linearity` and `make spectrum` | SPECTIME | `runs/linearity.md`, `runs/spectrum.md` and the datasheet's two model plots |
+
+The block simulations take about 30 s of the bench's time, two ngspice processes at a time.
 
 ## Drawn core, gear integration
 
