@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kauvet.spice import figures
+from kauvet.spice import SPICEINIT, figures
 
 ROOT = Path.cwd()
 OUT = ROOT / "build" / "crossings"
@@ -73,7 +73,7 @@ def passives(name, bench):
     source = run_folder("tt", bench)
     folder = OUT / name / bench
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=name, SIGNOFF_PROCESS="tt",
                        SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_SEED="1")
     if bench == "modulator":

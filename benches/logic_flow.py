@@ -3,10 +3,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
 from kauvet import flowreport
+
+ROOT = Path.cwd()
 
 if subprocess.run(["bash", str(ROOT / "flow" / "run.sh")]).returncode != 0:
     sys.exit("logic_flow: the flow failed")

@@ -1,6 +1,5 @@
 """Model agreement bench: block simulations, one transistor run from reset with a forced trim word, the model."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from kauvet import blocks, measure, model, modulator
 from kauvet.measure import MeasureError
-from kauvet.spice import read_table
+from kauvet.spice import read_table, run_deck
 
 TCLK = 3.90625e-6
 CYCLES = 256
@@ -38,12 +37,9 @@ deck = (deck.replace("HEADER", os.environ["SIGNOFF_HEADER"])
         .replace("TCLOCKS", str(CLOCKS)))
 for bit in range(6):
     deck = deck.replace(f"CODE{bit}", f"{supply if CODE >> bit & 1 else 0.0:.4g}")
-(folder / "agreement.cir").write_text(deck)
-(folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-run = subprocess.run(["ngspice", "-b", "agreement.cir"], cwd=folder, capture_output=True, text=True)
-(folder / "ngspice.log").write_text(run.stdout + run.stderr)
+run = run_deck(folder, "agreement", deck)
 if run.returncode != 0 or not (folder / "agreement.dat").exists():
-    sys.exit(f"model_agreement: ngspice failed, see {folder / 'ngspice.log'}")
+    sys.exit(f"model_agreement: ngspice failed, see {folder / 'agreement.log'}")
 
 table = read_table(folder / "agreement.dat")
 table["time"] = table.pop(next(iter(table)))

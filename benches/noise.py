@@ -5,14 +5,13 @@ transient that finds the CMFB node's level, and the small-signal runs themselves
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from kauvet import noise
-from kauvet.spice import figures
+from kauvet.spice import figures, run_deck
 
 FS = 256e3
 BAND = (0.5, 250.0)
@@ -23,13 +22,10 @@ text = (root / "benches" / "noise.sp").read_text()
 text = text.replace("HEADER", os.environ["SIGNOFF_HEADER"]).replace("NETLIST", os.environ["SIGNOFF_NETLIST"])
 circuit, *parts = re.split(r"^\*@ (\w+)\n", text, flags=re.MULTILINE)
 sections = dict(zip(parts[0::2], parts[1::2]))
-(folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
 def simulate(name, deck):
-    (folder / f"{name}.cir").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    run = run_deck(folder, name, deck)
     if run.returncode != 0:
         sys.exit(f"noise: ngspice failed in {name}, see {folder / (name + '.log')}")
     return figures(run.stdout)

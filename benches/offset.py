@@ -1,13 +1,12 @@
 """Offset bench: runs the product's calibration, then the nulling servo at four trim codes."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from kauvet import measure, offset
-from kauvet.spice import read_table
+from kauvet.spice import read_table, run_deck
 
 root = Path.cwd()
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -16,12 +15,9 @@ deck = (deck.replace("HEADER", os.environ["SIGNOFF_HEADER"])
         .replace("NETLIST", os.environ["SIGNOFF_NETLIST"])
         .replace("ROOT/", f"{root}/")
         .replace("TEND", f"{offset.END:.9g}"))
-(folder / "offset.cir").write_text(deck)
-(folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-run = subprocess.run(["ngspice", "-b", "offset.cir"], cwd=folder, capture_output=True, text=True)
-(folder / "ngspice.log").write_text(run.stdout + run.stderr)
+run = run_deck(folder, "offset", deck)
 if run.returncode != 0 or not (folder / "offset.dat").exists():
-    sys.exit(f"offset: ngspice failed, see {folder / 'ngspice.log'}")
+    sys.exit(f"offset: ngspice failed, see {folder / 'offset.log'}")
 
 table = read_table(folder / "offset.dat")
 time = table.pop(next(iter(table)))

@@ -59,7 +59,7 @@ Bgatep 0 xa.x1p I=v(servo)/4e3
 Bgaten 0 xa.x1n I=-v(servo)/4e3
 
 
-.save v(servo) v(xa.x1p) v(xa.x1n) v(xa.trim5) v(xa.trim4) v(xa.trim3) v(xa.trim2) v(xa.trim1) v(xa.trim0) v(cal_done) v(vdd)
+.save v(xa.x1p) v(xa.x1n) v(xa.trim5) v(xa.trim4) v(xa.trim3) v(xa.trim2) v(xa.trim1) v(xa.trim0) v(cal_done)
 .tran 100n TEND
 
 .control

@@ -15,7 +15,7 @@ import numpy as np
 
 from kauvet import noise
 from kauvet.measure import MeasureError
-from kauvet.spice import figures, read_table
+from kauvet.spice import SPICEINIT, figures, read_table
 
 TCLK = 3.90625e-6
 MEASURED_PHASE = 7 * TCLK           # the phase 2 of clocked.sp that holds both steps
@@ -27,7 +27,6 @@ LEVEL_STEP = 0.04
 PLATEAU = 1e-6
 RAMP = 20e-9
 NOISE_REFERENCE = 250.0             # in-band frequency for the noise bandwidth, as in the noise bench
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 FAILED = re.compile(r"^(Error\b|.*\baborted\b|.*[Tt]imestep too small)", re.MULTILINE)
 
 

@@ -1,7 +1,12 @@
-"""Reading SPICE numbers, netlists and ngspice output."""
+"""Reading SPICE numbers, netlists and ngspice output, and running ngspice in batch."""
 import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
+
+# start-up file of the benches' own ngspice runs: one thread, HSPICE compatibility for the kit
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -57,3 +62,13 @@ def read_table(path):
     if data.shape[1] != len(names):
         raise ValueError(f"{path}: {data.shape[1]} columns under {len(names)} names")
     return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def run_deck(folder, name, text):
+    """Run a deck as NAME.cir in folder with ngspice in batch mode; its output is kept as NAME.log."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.cir").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    return run

@@ -18,3 +18,19 @@ def test_figures_and_lines():
     assert found["x_mv"] == 2
     lines = spice.logical_lines("* title\nR1 a b\n+ 1k ; comment\n")
     assert lines == ["R1 a b 1k"]
+
+
+def test_run_deck_keeps_its_log(tmp_path):
+    deck = "divider\nV1 a 0 1.8\nR1 a b 1k\nR2 b 0 2k\n.op\n.control\nrun\nlet divided = v(b)\nprint divided\n.endc\n.end\n"
+    run = spice.run_deck(tmp_path, "divider", deck)
+    assert run.returncode == 0
+    log = (tmp_path / "divider.log").read_text()
+    assert spice.figures(log)["divided"] == pytest.approx(1.2, rel=1e-6)
+    assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_run_deck_reports_a_broken_deck(tmp_path):
+    deck = "broken\n.include nokit_models.spice\nV1 a 0 1.8\nX1 a 0 nothing\n.tran 1n 10n\n.end\n"
+    run = spice.run_deck(tmp_path, "broken", deck)
+    assert run.returncode != 0
+    assert "error" in (tmp_path / "broken.log").read_text().lower()
