@@ -42,7 +42,7 @@ conversion.
 ![calibration at tt](calibration_tt.png)
 
 The calibration transient above is drawn by `benches/plot_results.py calibration` from the tt
-waveform of the modulator bench in run C5 (OTA1 extracted). The first decision clears the MSB,
+waveform of the modulator bench in run C6 (OTA1 extracted). The first decision clears the MSB,
 and the word climbs back to 31.
 
 | Block | Contents |
@@ -141,7 +141,7 @@ The model's in-band noise comes from the same parts, taken through the loop, and
 ![offsets of the mismatch samples](offset_mc.png)
 
 The offsets of the 16 mismatch samples are drawn by `benches/plot_results.py offset` from the
-offset bench's runs in C5, whose netlists are those of C6.
+offset bench's runs in C6.
 
 ## Known limits
 

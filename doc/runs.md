@@ -19,9 +19,19 @@ of C3 with OTA1 extracted, each with an `--out` folder of its own.
 | M5 | M1 on a copy of the working tree with `tests/faults/bias_cascode_swapped.patch` applied | about 1.5 min, 3 at once | sndr 74.59, 75.06 and 74.23 dB; OTA1 gain at zero 32.9, 33.0 and 32.9 dB |
 | M6 | `signoff sim signoff/kauvet.toml logic_flow` | 84 s | setup slack 1851.25 ns, hold slack 0.162 ns, violations 0 |
 | M7 | `python3 benches/crossings.py sndr` | about 4 min | `runs/crossings-sndr.md`: sndr 95.12 to 95.72 dB at the five crossings |
-| M8 | `make linearity` and `make spectrum` | SPECTIME | `runs/linearity.md`, `runs/spectrum.md` and the datasheet's two model plots |
+| M8 | `make linearity` and `make spectrum`, rerun at commit c0926bd and its successor with the same figures as the first runs from the working tree | 3.8 and 4.6 min, alone | `runs/linearity.md`, `runs/spectrum.md` and the datasheet's two model plots |
 
 The block simulations take about 30 s of the bench's time, two ngspice processes at a time.
+
+| Run | Command | Wall time | Result |
+|---|---|---|---|
+| C5 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit ba6e8c4 | 40.5 min (2429 s), as the issue tracker records it for that commit | passed, exit 0; the calibration and offset plots drawn from its folders were byte for byte those drawn again from C6's |
+| C6 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 9c9424c, alone on the machine | 57.0 min (3417 s) | `signoff/ota1.toml`: SIGNOFF PASS (DRC, LVS, extraction, spec 158 s). `signoff/kauvet.toml`: SIGNOFF PASS, spec 22 of 22 in 42.8 min, faults 4 of 4 caught in 10.3 min, goal trim_cover_sigma 20.09. sndr 95.43, 96.15 and 94.72 dB; noise 6.02, 5.58 and 6.53 uVrms; model_agreement 0 or 0.98% FS at all nine points; logic_flow setup 1851.25 ns, hold 0.162 ns, violations 0; pytest 123 passed. Exit 0. `signoff/pending` empty. |
+
+In C6 the longest benches were model_agreement (24.5 min from its first file to its last, nine
+transistor runs of 14 to 17 min), offset (21.4 min, 16 mismatch samples and three corners) and
+modulator (15.5 min). The aim of 30 minutes on 8 cores is missed by these three: the nine
+transistor runs of model_agreement alone need two rounds of the eight cores.
 
 ## Drawn core, gear integration
 
@@ -67,8 +77,9 @@ commit, `make all`, pytest, `signoff run signoff/ota1.toml` (SIGNOFF PASS) and `
 signoff/kauvet.toml capmatch noise ota2_loop` at every corner gave C3's figures to the last
 digit; the whole of CI was not run again on it.
 
-The README's and the datasheet's figures are those of C3. Its modulator figures at every corner
-equal L10's, and its offset and capmatch figures equal those of the extracted runs above.
+The README's and the datasheet's figures were those of C3 until issue 6; they are now C6's.
+C3's modulator figures at every corner equal L10's, and its offset and capmatch figures equal
+those of the extracted runs above.
 
 An earlier try of L10 with `abstol=1e-10` added to gear (to get the loop benches through)
 showed one late bit change at ff_hot on the extracted core and a start-up of 151.95 clocks, so
