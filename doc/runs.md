@@ -78,7 +78,7 @@ commit, `make all`, pytest, `signoff run signoff/ota1.toml` (SIGNOFF PASS) and `
 signoff/kauvet.toml capmatch noise ota2_loop` at every corner gave C3's figures to the last
 digit; the whole of CI was not run again on it.
 
-The README's and the datasheet's figures were those of C3 until issue 6; they are now C6's.
+The README's and the datasheet's figures were those of C3 until the model and logic flow were built; they are now C6's.
 C3's modulator figures at every corner equal L10's, and its offset and capmatch figures equal
 those of the extracted runs above.
 
