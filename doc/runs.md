@@ -25,9 +25,9 @@ The block simulations take about 30 s of the bench's time, two ngspice processes
 
 | Run | Command | Wall time | Result |
 |---|---|---|---|
-| C5 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit ba6e8c4 | 40.5 min (2429 s), as the issue tracker records it for that commit | passed, exit 0; the calibration and offset plots drawn from its folders were byte for byte those drawn again from C6's |
-| C6 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 9c9424c, alone on the machine | 57.0 min (3417 s) | `signoff/ota1.toml`: SIGNOFF PASS (DRC, LVS, extraction, spec 158 s). `signoff/kauvet.toml`: SIGNOFF PASS, spec 22 of 22 in 42.8 min, faults 4 of 4 caught in 10.3 min, goal trim_cover_sigma 20.09. sndr 95.43, 96.15 and 94.72 dB; noise 6.02, 5.58 and 6.53 uVrms; model_agreement 0 or 0.98% FS at all nine points; logic_flow setup 1851.25 ns, hold 0.162 ns, violations 0; pytest 123 passed. Exit 0. `signoff/pending` empty. |
-| C7 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit dcb8c84 (C6's circuits, benches and code after the batch-runner change c0926bd), alone on the machine | 64.6 min (3877 s) | `signoff/ota1.toml`: SIGNOFF PASS (spec 178 s). `signoff/kauvet.toml`: SIGNOFF PASS, spec 22 of 22 in 49.2 min, faults 4 of 4 caught in 11.1 min, goal trim_cover_sigma 20.09. Every figure in `values.csv` equal to C6's to the last digit. Exit 0. |
+| C5 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit ba6e8c4 | not kept here; the issue tracker records 2429 s for its own CI run of that commit | passed, exit 0; the calibration and offset plots drawn from its folders are byte for byte those drawn again from C6's |
+| C6 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit 9c9424c, with no other run of this project beside it | 57.0 min (3417 s) | `signoff/ota1.toml`: SIGNOFF PASS (DRC, LVS, extraction, spec 158 s). `signoff/kauvet.toml`: SIGNOFF PASS, spec 22 of 22 in 42.8 min, faults 4 of 4 caught in 10.3 min, goal trim_cover_sigma 20.09. sndr 95.43, 96.15 and 94.72 dB; noise 6.02, 5.58 and 6.53 uVrms; model_agreement 0 or 0.98% FS at all nine points; logic_flow setup 1851.25 ns, hold 0.162 ns, violations 0; pytest 123 passed. Exit 0. `signoff/pending` empty. |
+| C7 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit dcb8c84 (C6's circuits, benches and code after the batch-runner change c0926bd), with no other run of this project beside it | 64.6 min (3877 s) | `signoff/ota1.toml`: SIGNOFF PASS (spec 178 s). `signoff/kauvet.toml`: SIGNOFF PASS, spec 22 of 22 in 49.2 min, faults 4 of 4 caught in 11.1 min, goal trim_cover_sigma 20.09. Every figure in `values.csv` equal to C6's to the last digit. Exit 0. |
 
 In C6 the longest benches were model_agreement (24.5 min from its first file to its last, nine
 transistor runs of 14 to 17 min), offset (21.4 min, 16 mismatch samples and three corners) and
@@ -78,9 +78,9 @@ commit, `make all`, pytest, `signoff run signoff/ota1.toml` (SIGNOFF PASS) and `
 signoff/kauvet.toml capmatch noise ota2_loop` at every corner gave C3's figures to the last
 digit; the whole of CI was not run again on it.
 
-The README's and the datasheet's figures were those of C3 until the model and logic flow were built; they are now C6's.
-C3's modulator figures at every corner equal L10's, and its offset and capmatch figures equal
-those of the extracted runs above.
+The README's and the datasheet's figures were those of C3 until the model and logic flow were
+built; they are now C6's. C3's modulator figures at every corner equal L10's, and its offset and
+capmatch figures equal those of the extracted runs above.
 
 An earlier try of L10 with `abstol=1e-10` added to gear (to get the loop benches through)
 showed one late bit change at ff_hot on the extracted core and a start-up of 151.95 clocks, so
