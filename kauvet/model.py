@@ -14,7 +14,7 @@ output from v towards the level v' that satisfies charge conservation at the sum
     v' + (1 + Ctotal/Cf) g(v') = v + g(v) + q/Cf,    g(v) = integral from 0 to v of dv/A(v),
 
 where A(v) is the OTA's DC gain at output level v. With a constant gain A this is the leaky
-integrator v' = p v + (Cs/Cf) A/(A + 1 + Cs/Cf) u, p = (A + 1)/(A + 1 + Cs/Cf), whose leak
+integrator v' = p v + A/(A + 1 + Ctotal/Cf) q/Cf, p = (A + 1)/(A + 1 + Ctotal/Cf), whose leak
 1 - p grows wherever the gain falls at the ends of the swing. The terms:
 
 - gain: A(v) from the OTA's DC sweep in its integrator;
@@ -88,17 +88,29 @@ class Integrator:
         error -= np.interp(0.0, grid, error)
         self._grid = grid
         self._error = error
-        self._balance = grid + (1 + total / self.feedback_f) * error
+        self._load = 1 + total / self.feedback_f
+        self._balance = grid + self._load * error
 
     def summing_error(self, level):
         """g(v): the input the OTA needs to hold its output at level v, without its offset."""
         return float(np.interp(level, self._grid, self._error))
 
     def leak(self, level=0.0):
-        """1 - p of the step at a level, from the local gain: (Cs/Cf)/(A + 1 + Ctotal/Cf)."""
-        gain = float(np.interp(level, self.level_v, self.gain))
-        total = (self.sample_f + self.dac_f) / self.feedback_f
-        return self.sample_f / self.feedback_f / (gain + 1 + total)
+        """1 - p of the step from a level with no charge, p = dv'/dv of the charge balance.
+
+        Differentiating v' + (1 + Ctotal/Cf) g(v') = v + g(v) gives
+        p = (1 + 1/A(v))/(1 + (1 + Ctotal/Cf)/A(v')), and with a constant gain
+        1 - p = (Ctotal/Cf)/(A + 1 + Ctotal/Cf).
+        """
+        settled = float(np.interp(level + self.summing_error(level), self._balance, self._grid))
+        before, after = self._error_slope(level), self._error_slope(settled)
+        return (self._load * after - before) / (1 + self._load * after)
+
+    def _error_slope(self, level):
+        # slope of the tabulated g(v) that step() interpolates, not 1/A(v) itself, so that leak()
+        # is the slope of step() to rounding
+        cell = int(np.clip(np.searchsorted(self._grid, level) - 1, 0, self._grid.size - 2))
+        return (self._error[cell + 1] - self._error[cell]) / (self._grid[cell + 1] - self._grid[cell])
 
     def step(self, level, charge):
         """Output after phase 2, from the output before it and the charge q brought by the capacitors."""

@@ -60,6 +60,25 @@ def test_leak_grows_where_gain_falls():
     assert step_out(0.8) > 5 * step_out(0.05)
 
 
+def test_leak_counts_the_dac_capacitor():
+    # Cs = Cd = 1, Cf = 2, A = 100: Ctotal/Cf = 1, so 1 - p = 1/(100 + 1 + 1)
+    integrator = model.Integrator(1.0, 1.0, 2.0, [-1, 0, 1], [100.0] * 3, 1e12, 1e-15, 0.0)
+    assert integrator.leak() == pytest.approx(1 / 102, rel=1e-9)
+    assert integrator.leak(0.5) == pytest.approx(1 / 102, rel=1e-9)
+    assert 1 - integrator.step(0.2, 0.0) / 0.2 == pytest.approx(1 / 102, rel=1e-6)
+    assert 1 - integrator.step(-0.4, 0.0) / -0.4 == pytest.approx(1 / 102, rel=1e-6)
+
+
+@pytest.mark.parametrize("level", [-0.8234, -0.3123, 0.0173, 0.4321, 0.7712])
+def test_leak_is_the_slope_of_the_step(level):
+    levels = np.linspace(-1, 1, 21)
+    gains = 3000 * np.exp(-(levels / 0.5) ** 4)
+    integrator = model.Integrator(0.5, 0.25, 1.0, levels, gains, 1e12, 1e-15, 0.0)
+    h = 1e-5
+    slope = (integrator.step(level + h, 0.0) - integrator.step(level - h, 0.0)) / (2 * h)
+    assert integrator.leak(level) == pytest.approx(1 - slope, rel=1e-6)
+
+
 def test_step_moves_by_the_charge_ratio():
     integrator = model.Integrator(4e-12, 0.0, 16e-12, [-1, 0, 1], [1e9, 1e9, 1e9], 1e12, 1e-15, 0.0)
     assert integrator.step(0.1, 4e-12 * 0.2) == pytest.approx(0.15, abs=1e-7)
