@@ -42,6 +42,8 @@ FS = 256e3
 PHASE2_S = 1.85e-6
 VREF = 0.9
 FULL_SCALE = 0.72
+FLOOR_BAND = (10e3, FS)
+ZERO_CELSIUS = 273.15
 
 SCALARS = ("cs1_f", "cf1_f", "cs2_f", "cd2_f", "cf2_f",
            "ota1_slew_v_per_s", "ota1_tau_s", "ota2_slew_v_per_s", "ota2_tau_s",
@@ -54,7 +56,7 @@ POSITIVE = ("cs1_f", "cf1_f", "cs2_f", "cd2_f", "cf2_f", "ota1_slew_v_per_s", "o
 
 
 class ModelError(ValueError):
-    """A block figure that the model cannot use."""
+    """A block figure or an input that the model cannot use."""
 
 
 @dataclass
@@ -68,18 +70,34 @@ class Integrator:
     slew_v_per_s: float
     tau_s: float
     offset_v: float
+    stage: str = "ota"
 
     def __post_init__(self):
+        # capacitors, settling and offset
+        for name, value in ((f"the sampling capacitor of {self.stage}'s integrator", self.sample_f),
+                            (f"the feedback capacitor of {self.stage}'s integrator", self.feedback_f),
+                            (f"{self.stage}_slew_v_per_s", self.slew_v_per_s), (f"{self.stage}_tau_s", self.tau_s)):
+            if not (math.isfinite(value) and value > 0):
+                raise ModelError(f"{name} must be positive and finite")
+        if not (math.isfinite(self.dac_f) and self.dac_f >= 0):
+            raise ModelError(f"the DAC capacitor of {self.stage}'s integrator must be finite and not negative")
+        if not math.isfinite(self.offset_v):
+            raise ModelError(f"{self.stage}_offset_v is not finite")
+
+        # gain table
         self.level_v = np.asarray(self.level_v, dtype=float)
         self.gain = np.asarray(self.gain, dtype=float)
+        if self.level_v.ndim != 1 or self.level_v.size < 3 or self.level_v.shape != self.gain.shape:
+            raise ModelError(f"{self.stage}_level_v and {self.stage}_gain are missing or differ in length")
+        if not np.all(np.isfinite(self.level_v)):
+            raise ModelError(f"{self.stage}_level_v holds a level that is not finite")
+        if not np.all(np.isfinite(self.gain)) or np.any(self.gain <= 0):
+            raise ModelError(f"{self.stage}_gain holds a gain that is not positive and finite")
         order = np.argsort(self.level_v)
         self.level_v, self.gain = self.level_v[order], self.gain[order]
-        if self.level_v.size < 3 or self.level_v.shape != self.gain.shape:
-            raise ModelError("the gain table is missing or its columns differ in length")
         if np.any(np.diff(self.level_v) <= 0) or not self.level_v[0] < 0 < self.level_v[-1]:
-            raise ModelError("the gain table's levels must rise through zero without repeats")
-        if not np.all(np.isfinite(self.gain)) or np.any(self.gain <= 0):
-            raise ModelError("the gain table holds a gain that is not positive and finite")
+            raise ModelError(f"{self.stage}_level_v must rise through zero without repeats")
+
         total = self.sample_f + self.dac_f
         # summing-node error g(v) and the charge balance F(v) = v + (1 + Ctotal/Cf) g(v)
         grid = np.linspace(self.level_v[0], self.level_v[-1], 4001)
@@ -138,6 +156,18 @@ class Parameters:
     temperature_c: float
     noise: dict
 
+    def __post_init__(self):
+        if not math.isfinite(self.comparator_offset_v):
+            raise ModelError("comparator_offset_v is not finite")
+        try:
+            self.temperature_c = float(self.temperature_c)
+        except (TypeError, ValueError):
+            raise ModelError(f"the temperature temperature_c is not a number: {self.temperature_c!r}") from None
+        if not (math.isfinite(self.temperature_c) and self.temperature_c > -ZERO_CELSIUS):
+            raise ModelError(f"the temperature temperature_c must be finite and above absolute zero, "
+                             f"not {self.temperature_c} C")
+        self.noise = {stage: noise_figures(stage, *figures) for stage, figures in self.noise.items()}
+
     @classmethod
     def from_blocks(cls, figures, temperature_c):
         """The model's parameters from the block simulations' figures (a flat dict).
@@ -162,20 +192,20 @@ class Parameters:
             for name in (first, second):
                 if name not in figures:
                     raise ModelError(f"the block figure {name} is missing")
-            try:
-                tables[first] = np.asarray(figures[first], dtype=float)
-                tables[second] = np.asarray(figures[second], dtype=float)
-            except (TypeError, ValueError):
-                raise ModelError(f"the block table {first} is not numeric") from None
+                try:
+                    tables[name] = np.asarray(figures[name], dtype=float)
+                except (TypeError, ValueError):
+                    raise ModelError(f"the block table {name} is not numeric") from None
             if tables[first].ndim != 1 or tables[first].shape != tables[second].shape or tables[first].size < 3:
                 raise ModelError(f"the block tables {first} and {second} do not pair up")
-            if not (np.all(np.isfinite(tables[first])) and np.all(np.isfinite(tables[second]))):
-                raise ModelError(f"the block table {first} holds a value that is not finite")
+            for name in (first, second):
+                if not np.all(np.isfinite(tables[name])):
+                    raise ModelError(f"the block table {name} holds a value that is not finite")
         get = lambda name: float(figures[name])
         first = Integrator(get("cs1_f"), 0.0, get("cf1_f"), tables["ota1_level_v"], tables["ota1_gain"],
-                           get("ota1_slew_v_per_s"), get("ota1_tau_s"), -get("ota1_offset_v"))
+                           get("ota1_slew_v_per_s"), get("ota1_tau_s"), -get("ota1_offset_v"), "ota1")
         second = Integrator(get("cs2_f"), get("cd2_f"), get("cf2_f"), tables["ota2_level_v"], tables["ota2_gain"],
-                            get("ota2_slew_v_per_s"), get("ota2_tau_s"), -get("ota2_offset_v"))
+                            get("ota2_slew_v_per_s"), get("ota2_tau_s"), -get("ota2_offset_v"), "ota2")
         noise = {stage: (tables[f"{stage}_noise_hz"], tables[f"{stage}_noise_v2_hz"],
                          get(f"{stage}_noise_bandwidth_hz")) for stage in ("ota1", "ota2")}
         return cls(first, second, -get("comparator_offset_v"), temperature_c, noise)
@@ -185,9 +215,28 @@ class Parameters:
         """The ideal loop: gain 1e12, instant settling, no offset, no noise."""
         levels = np.array([-2.0, 0.0, 2.0])
         gains = np.full(3, 1e12)
-        first = Integrator(a1, 0.0, 1.0, levels, gains, 1e12, 1e-15, 0.0)
-        second = Integrator(a2, b2, 1.0, levels, gains, 1e12, 1e-15, 0.0)
+        first = Integrator(a1, 0.0, 1.0, levels, gains, 1e12, 1e-15, 0.0, "ota1")
+        second = Integrator(a2, b2, 1.0, levels, gains, 1e12, 1e-15, 0.0, "ota2")
         return cls(first, second, 0.0, 27.0, {})
+
+
+def noise_figures(stage, frequency, psd, bandwidth):
+    """An OTA's input noise density against frequency and its loop's noise bandwidth, checked."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    bandwidth = float(bandwidth)
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != psd.shape:
+        raise ModelError(f"{stage}_noise_hz and {stage}_noise_v2_hz are missing or differ in length")
+    if not (np.all(np.isfinite(frequency)) and frequency[0] > 0 and np.all(np.diff(frequency) > 0)):
+        raise ModelError(f"{stage}_noise_hz must be positive, finite and rising")
+    if not (np.all(np.isfinite(psd)) and np.all(psd > 0)):
+        raise ModelError(f"{stage}_noise_v2_hz holds a density that is not positive and finite")
+    if not np.any((frequency >= FLOOR_BAND[0]) & (frequency <= FLOOR_BAND[1])):
+        raise ModelError(f"{stage}_noise_hz has no point from {FLOOR_BAND[0]:g} to {FLOOR_BAND[1]:g} Hz "
+                         "to read the white floor from")
+    if not (math.isfinite(bandwidth) and bandwidth > 0):
+        raise ModelError(f"{stage}_noise_bandwidth_hz must be positive and finite")
+    return frequency, psd, bandwidth
 
 
 def flicker_sequence(frequency, psd, floor, cycles, rng):
@@ -211,15 +260,18 @@ def flicker_sequence(frequency, psd, floor, cycles, rng):
 
 def noise_sequences(params, cycles, seed):
     """Input-referred noise of each integrator, e1 and e2, in V, from one seeded generator."""
+    for stage in ("ota1", "ota2"):
+        if stage not in params.noise:
+            raise ModelError(f"the parameters hold no noise figures for {stage}")
     rng = np.random.default_rng(seed)
-    kelvin = params.temperature_c + 273.15
+    kelvin = params.temperature_c + ZERO_CELSIUS
     first, second = params.first, params.second
     sequences = []
     for integrator, stage, ktc in (
             (first, "ota1", 4 * BOLTZMANN * kelvin / first.sample_f),
             (second, "ota2", 4 * BOLTZMANN * kelvin * (second.sample_f + second.dac_f) / second.sample_f ** 2)):
         frequency, psd, bandwidth = params.noise[stage]
-        floor = white_floor(frequency, psd, 10e3, FS)
+        floor = white_floor(frequency, psd, *FLOOR_BAND)
         # an OTA's input noise reaches the summing node through all its capacitors
         referral = (integrator.sample_f + integrator.dac_f) / integrator.sample_f
         white = rng.standard_normal(cycles) * math.sqrt(ktc + (referral ** 2) * floor * bandwidth)

@@ -130,6 +130,74 @@ def test_garbled_block_figure_fails(changes):
         Parameters.from_blocks(block_figures(**changes), 27.0)
 
 
+def spectrum(**changes):
+    """OTA1's noise density of block_figures with some points changed."""
+    psd = [1e-16 + 1e-12 / f for f in np.geomspace(0.1, 1e8, 91)]
+    for index, value in changes.items():
+        psd[int(index[1:])] = value
+    return psd
+
+
+@pytest.mark.parametrize("name, changes", [
+    ("ota1_noise_v2_hz", {"ota1_noise_v2_hz": [0.0] * 91}),
+    ("ota1_noise_v2_hz", {"ota1_noise_v2_hz": spectrum(p60=-1e-15)}),
+    ("ota1_noise_v2_hz", {"ota1_noise_v2_hz": spectrum(p0=0.0)}),
+    ("ota2_noise_v2_hz", {"ota2_noise_v2_hz": spectrum(p45=float("nan"))}),
+    ("ota2_noise_v2_hz", {"ota2_noise_v2_hz": spectrum(p90=float("inf"))}),
+    ("ota1_noise_v2_hz", {"ota1_noise_v2_hz": spectrum()[:90]}),
+    ("ota1_noise_hz", {"ota1_noise_hz": list(np.geomspace(0.1, 1e8, 91)[[0, 2, 1] + list(range(3, 91))])}),
+    ("ota1_noise_hz", {"ota1_noise_hz": [0.0] + list(np.geomspace(0.1, 1e8, 91)[1:])}),
+    ("ota2_noise_hz", {"ota2_noise_hz": list(np.geomspace(0.1, 1e8, 91)[::-1])}),
+    ("ota1_noise_hz", {"ota1_noise_hz": list(np.geomspace(0.1, 5e3, 91))}),
+    ("ota2_noise_bandwidth_hz", {"ota2_noise_bandwidth_hz": float("inf")}),
+    ("ota1_gain", {"ota1_gain": [3000.0] * 20 + [float("nan")] + [3000.0] * 20}),
+    ("ota2_gain", {"ota2_gain": [1000.0] * 40 + [-1.0]}),
+    ("ota2_level_v", {"ota2_level_v": list(np.linspace(-1.0, 1.0, 40)) + [float("inf")]}),
+    ("ota1_level_v", {"ota1_level_v": [0.0] + list(np.linspace(-1.0, 1.0, 41)[1:])}),
+    ("ota1_offset_v", {"ota1_offset_v": float("-inf")}),
+    ("ota2_slew_v_per_s", {"ota2_slew_v_per_s": float("inf")}),
+    ("comparator_offset_v", {"comparator_offset_v": float("nan")}),
+])
+def test_bad_block_table_or_figure_is_named(name, changes):
+    with pytest.raises(ModelError, match=name):
+        Parameters.from_blocks(block_figures(**changes), 27.0)
+
+
+@pytest.mark.parametrize("temperature", [float("nan"), float("inf"), -273.15, -300.0, "warm", None])
+def test_bad_temperature_fails(temperature):
+    with pytest.raises(ModelError, match="temperature_c"):
+        Parameters.from_blocks(block_figures(), temperature)
+
+
+def test_parameters_built_directly_check_their_noise_and_temperature():
+    params = Parameters.from_blocks(block_figures(), 27.0)
+    frequency, psd, bandwidth = params.noise["ota1"]
+    with pytest.raises(ModelError, match="ota1_noise_v2_hz"):
+        Parameters(params.first, params.second, 0.0, 27.0,
+                   {"ota1": (frequency, np.zeros_like(psd), bandwidth), "ota2": params.noise["ota2"]})
+    with pytest.raises(ModelError, match="temperature_c"):
+        Parameters(params.first, params.second, 0.0, float("nan"), params.noise)
+    with pytest.raises(ModelError, match="noise figures for ota1"):
+        model.simulate(Parameters.ideal(), 0.1, 64, noise=True)
+
+
+@pytest.mark.parametrize("changes", [
+    {"gain": [1e3, float("nan"), 1e3]},
+    {"level_v": [-1.0, float("nan"), 1.0]},
+    {"tau_s": float("nan")},
+    {"slew_v_per_s": float("inf")},
+    {"offset_v": float("nan")},
+    {"dac_f": float("nan")},
+    {"feedback_f": float("inf")},
+])
+def test_integrator_rejects_values_that_are_not_finite(changes):
+    figures = dict(sample_f=1.0, dac_f=0.5, feedback_f=2.0, level_v=[-1.0, 0.0, 1.0], gain=[1e3] * 3,
+                   slew_v_per_s=1e12, tau_s=1e-15, offset_v=0.0, stage="ota2")
+    figures.update(changes)
+    with pytest.raises(ModelError, match="ota2"):
+        model.Integrator(**figures)
+
+
 def test_flicker_sequence_carries_its_band_power():
     rng = np.random.default_rng(7)
     frequency = np.geomspace(0.1, 1e8, 91)
