@@ -282,7 +282,12 @@ def noise_sequences(params, cycles, seed):
 def run(params, vin, cycles, noise=False, seed=1):
     """Bitstream (+1/-1) of `cycles` clocks from reset for an input vin (V, scalar or per clock),
     with both integrators' outputs before each decision."""
-    vin = np.broadcast_to(np.asarray(vin, dtype=float), (cycles,))
+    vin = np.asarray(vin, dtype=float)
+    if vin.ndim > 1 or vin.size not in (1, cycles):
+        raise ModelError(f"the input vin holds {vin.size} values for {cycles} clocks")
+    vin = np.broadcast_to(vin, (cycles,))
+    if not np.all(np.isfinite(vin)):
+        raise ModelError(f"the input vin is not finite at clock {int(np.argmin(np.isfinite(vin)))}")
     if noise:
         e1, e2 = noise_sequences(params, cycles, seed)
     else:

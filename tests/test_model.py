@@ -198,6 +198,24 @@ def test_integrator_rejects_values_that_are_not_finite(changes):
         model.Integrator(**figures)
 
 
+@pytest.mark.parametrize("vin", [
+    np.where(np.arange(400) == 100, np.nan, 0.1),
+    np.where(np.arange(400) == 100, np.inf, 0.1),
+    float("nan"),
+    float("-inf"),
+])
+def test_input_that_is_not_finite_fails(vin):
+    params = Parameters.from_blocks(block_figures(), 27.0)
+    for noise in (False, True):
+        with pytest.raises(ModelError, match="vin is not finite at clock"):
+            model.simulate(params, vin, 400, noise=noise)
+
+
+def test_input_of_the_wrong_length_fails():
+    with pytest.raises(ModelError, match="vin holds 399 values for 400 clocks"):
+        model.simulate(Parameters.ideal(), np.zeros(399), 400)
+
+
 def test_flicker_sequence_carries_its_band_power():
     rng = np.random.default_rng(7)
     frequency = np.geomspace(0.1, 1e8, 91)
