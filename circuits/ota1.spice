@@ -1,7 +1,7 @@
 * ota1: folded-cascode OTA with switched-capacitor CMFB and 6-bit offset trim
 .subckt ota1 vdd vss inp inn outp outn vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
 
-* input pair in its own well, each side in four units of a common-centroid row (ABBABAAB)
+* input pair in its own well, each side in four units of a common-centroid row (ABBABAAB) between two dummies
 XM1_1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; 400 wide in all, for weak inversion, area for offset and flicker
 XM1_2 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 2 of 4
 XM1_3 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 3 of 4
@@ -10,6 +10,9 @@ XM2_1 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.7
 XM2_2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 2 of 4
 XM2_3 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 3 of 4
 XM2_4 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 4 of 4
+
+XMD1 tail tail tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; a 100-wide pair unit, off, at the row's left end so that both end units see a neighbour
+XMD2 tail tail tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; a 100-wide pair unit at the right end
 
 * tail, driven by the CMFB
 XM3 tail cmc vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=12 ad=14.5 as=16.9167 pd=103.48 ps=120.7267 ; 24 uA at the vbp density, short so that its gate does not swamp the CMFB sense capacitors

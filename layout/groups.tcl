@@ -491,13 +491,14 @@ cap_cell load_cap 20 20
 cap_cell sense_cap 7 7
 cap_cell refresh_cap 10 10
 
-# Input pair, common centroid ABBABAAB; A is XM2 (inn, foldp), B is XM1 (inp, foldn)
+# Input pair, common centroid ABBABAAB between two dummies; A is XM2 (inn, foldp), B is XM1 (inp, foldn)
 
 set a_unit {g inn sd {tail foldp} b tail}
 set b_unit {g inp sd {tail foldn} b tail}
+set dummy_unit {g tail sd {tail tail} b tail}
 set pattern {a b b a b a a b}
 set count [dict create a 0 b 0]
-set row {}
+set row [list [list XMD1 input_unit 0 $dummy_unit]]
 set position 0
 foreach side $pattern {
     dict incr count $side
@@ -505,6 +506,7 @@ foreach side $pattern {
     lappend row [list $device input_unit [expr {$position >= 4}] [set ${side}_unit]]
     incr position
 }
+lappend row [list XMD2 input_unit 1 $dummy_unit]
 build_group pair [list $row] {
     {{=tail} {foldp} {=tail} {foldn} {tail}}
     {{tail} {inn} {=tail} {inp} {=tail}}
