@@ -1,5 +1,5 @@
 * ota1: folded-cascode OTA with switched-capacitor CMFB and 6-bit offset trim
-.subckt ota1 vdd vss inp inn outp outn vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt ota1 vdd vss inp inn outp outn vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 trim_half
 
 * input pair in its own well, each side in four units of a common-centroid row (ABBABAAB) between two dummies
 XM1_1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; 400 wide in all, for weak inversion, area for offset and flicker
@@ -175,5 +175,11 @@ XM63 foldp trim5b cell5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218
 XM64 cellc dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit
 XM65 foldn vss cellc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always off, keeps foldn loading equal
 XM66 foldp vdd cellc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always on
+
+* half unit on foldp while the search runs
+* Taken off once the word is held, so the held word sits half an LSB above the tested one.
+XM67 cellh dacb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit
+XM68 foldp trim_half cellh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, on while the search runs
+XM69 foldn vss cellh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always off, keeps foldn loading equal
 
 .ends ota1

@@ -600,6 +600,8 @@ foreach bit {0 1 2 3 4 5} device {XM48 XM51 XM54 XM57 XM60 XM63} {
     lappend switches [list $device n_switch 0 [list g trim${bit}b sd [list foldp cell$bit] b vss]]
 }
 lappend switches {XM66 n_switch 0 {g vdd sd {foldp cellc} b vss}}
+lappend switches {XM68 n_switch 0 {g trim_half sd {foldp cellh} b vss}}
+lappend switches {XM69 n_switch 1 {g vss sd {foldn cellh} b vss}}
 lappend switches {XM65 n_switch 1 {g vss sd {foldn cellc} b vss}}
 foreach bit {5 4 3 2 1 0} device {XM62 XM59 XM56 XM53 XM50 XM47} {
     lappend switches [list $device n_switch 1 [list g trim$bit sd [list foldn cell$bit] b vss]]
@@ -620,6 +622,7 @@ foreach {device count net} {XM61 32 cell5 XM58 16 cell4 XM55 8 cell3 XM52 4 cell
 }
 lappend units {XM46 dac_unit 0 {g dacb sd {vss cell0} b vss}}
 lappend units {XM64 dac_unit 0 {g dacb sd {vss cellc} b vss}}
+lappend units {XM67 dac_unit 0 {g dacb sd {vss cellh} b vss}}
 for {set i 1} {$i <= 9} {incr i} {
     lappend units [list XM33_$i dac_unit 0 {g dacb sd {vss dacb} b vss}]
 }
@@ -666,16 +669,17 @@ proc channel_tracks {rows order} {
     return $channels
 }
 
-set order {vbp trim0 trim1 trim2 trim3 trim4 trim5 vss vdd trim0b trim1b trim2b trim3b trim4b trim5b dacb
-    cell0 cell1 cell2 cell3 cell4 cell5 cellc foldp}
+set order {vbp trim0 trim1 trim2 trim3 trim4 trim5 trim_half vss vdd trim0b trim1b trim2b trim3b trim4b trim5b dacb
+    cell0 cell1 cell2 cell3 cell4 cell5 cellc cellh foldp}
 set dacchannels [channel_tracks $dacrows $order]
 # the folding nodes share one track below the steering switches
 lset dacchannels 0 [lmap entry [lindex $dacchannels 0] {expr {$entry eq "foldp" ? {foldp foldn} : $entry}}]
 
 build_group dac $dacrows $dacchannels {
     {foldp left 0} {foldn right 0}
-} {vss vdd vbp trim0 trim1 trim2 trim3 trim4 trim5} \
-    {left {cell0 cell1 cell2 cell3 cell4 cell5 cellc dacb} right {cell0 cell1 cell2 cell3 cell4 cell5 cellc dacb}}
+} {vss vdd vbp trim0 trim1 trim2 trim3 trim4 trim5 trim_half} \
+    {left {cell0 cell1 cell2 cell3 cell4 cell5 cellc cellh dacb}
+     right {cell0 cell1 cell2 cell3 cell4 cell5 cellc cellh dacb}}
 
 # Groups file
 
