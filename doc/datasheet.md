@@ -60,11 +60,11 @@ and the word climbs back to 31.
 
 OTA1 with its trim DAC and CMFB is drawn by `layout/groups.tcl` and `layout/ota1.tcl` from the
 kit's device generators, in six groups centred on one vertical axis: the input pair as an
-ABBABAAB common-centroid row, the tail, the NMOS and PMOS source and cascode stacks, the CMFB
-with the load capacitors, and the trim DAC's unit array between the folding nodes. The
-mixed-integer program in `kauvet/placer.py` places the groups and routes the three paired nets
-on met2 at one equivalent length each (16.2, 199.55 and 147.85 um). The core is 218.5 by 363 um
-inside its supply trunks (81,884 um2 with them).
+ABBABAAB common-centroid row between two dummies, the tail, the NMOS and PMOS source and
+cascode stacks, the CMFB with the load capacitors, and the trim DAC's unit array, half-LSB unit
+included, between the folding nodes. The mixed-integer program in `kauvet/placer.py` places the
+groups and routes the three paired nets on met2 at one equivalent length each (36.2, 196.45 and
+127.85 um). The core is 220.9 by 365.7 um inside its supply trunks (84,106 um2 with them).
 
 ![drawn core of OTA1](ota1_layout.png)
 
@@ -164,8 +164,8 @@ offset bench's runs in C6.
 - At ss_cold the NMOS switches that take Cs2's input plates to VCMO reach about 130 kohm, so
   integrator 2 settles with a 104 ns time constant against 49 ns at tt. That is still 18 time
   constants in phase 2.
-- The input pair has no dummy units at the ends of its row. Drawn, they passed DRC and LVS,
-  but the whole modulator then showed a latch flip under gear at ff_hot
-  (`doc/failures/gear-flip-with-dummies.md`), so they wait for a tighter integration.
+- The input pair's end dummies are drawn again, but the tighter integration that the latch flip
+  under gear at ff_hot called for (`doc/failures/gear-flip-with-dummies.md`) is not in yet, and
+  the whole modulator has not run with them.
 - The model leaves out the summing nodes' parasitic capacitance, the references' noise and the
   comparator's noise. The mismatch run covers 16 fixed seeds at tt only.
