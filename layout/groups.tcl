@@ -491,13 +491,14 @@ cap_cell load_cap 20 20
 cap_cell sense_cap 7 7
 cap_cell refresh_cap 10 10
 
-# Input pair, common centroid ABBABAAB; A is XM2 (inn, foldp), B is XM1 (inp, foldn)
+# Input pair, common centroid ABBABAAB between two dummies; A is XM2 (inn, foldp), B is XM1 (inp, foldn)
 
 set a_unit {g inn sd {tail foldp} b tail}
 set b_unit {g inp sd {tail foldn} b tail}
+set dummy_unit {g tail sd {tail tail} b tail}
 set pattern {a b b a b a a b}
 set count [dict create a 0 b 0]
-set row {}
+set row [list [list XMD1 input_unit 0 $dummy_unit]]
 set position 0
 foreach side $pattern {
     dict incr count $side
@@ -505,6 +506,7 @@ foreach side $pattern {
     lappend row [list $device input_unit [expr {$position >= 4}] [set ${side}_unit]]
     incr position
 }
+lappend row [list XMD2 input_unit 1 $dummy_unit]
 build_group pair [list $row] {
     {{=tail} {foldp} {=tail} {foldn} {tail}}
     {{tail} {inn} {=tail} {inp} {=tail}}
@@ -598,6 +600,8 @@ foreach bit {0 1 2 3 4 5} device {XM48 XM51 XM54 XM57 XM60 XM63} {
     lappend switches [list $device n_switch 0 [list g trim${bit}b sd [list foldp cell$bit] b vss]]
 }
 lappend switches {XM66 n_switch 0 {g vdd sd {foldp cellc} b vss}}
+lappend switches {XM68 n_switch 0 {g trim_half sd {foldp cellh} b vss}}
+lappend switches {XM69 n_switch 1 {g vss sd {foldn cellh} b vss}}
 lappend switches {XM65 n_switch 1 {g vss sd {foldn cellc} b vss}}
 foreach bit {5 4 3 2 1 0} device {XM62 XM59 XM56 XM53 XM50 XM47} {
     lappend switches [list $device n_switch 1 [list g trim$bit sd [list foldn cell$bit] b vss]]
@@ -618,6 +622,7 @@ foreach {device count net} {XM61 32 cell5 XM58 16 cell4 XM55 8 cell3 XM52 4 cell
 }
 lappend units {XM46 dac_unit 0 {g dacb sd {vss cell0} b vss}}
 lappend units {XM64 dac_unit 0 {g dacb sd {vss cellc} b vss}}
+lappend units {XM67 dac_unit 0 {g dacb sd {vss cellh} b vss}}
 for {set i 1} {$i <= 9} {incr i} {
     lappend units [list XM33_$i dac_unit 0 {g dacb sd {vss dacb} b vss}]
 }
@@ -664,16 +669,17 @@ proc channel_tracks {rows order} {
     return $channels
 }
 
-set order {vbp trim0 trim1 trim2 trim3 trim4 trim5 vss vdd trim0b trim1b trim2b trim3b trim4b trim5b dacb
-    cell0 cell1 cell2 cell3 cell4 cell5 cellc foldp}
+set order {vbp trim0 trim1 trim2 trim3 trim4 trim5 trim_half vss vdd trim0b trim1b trim2b trim3b trim4b trim5b dacb
+    cell0 cell1 cell2 cell3 cell4 cell5 cellc cellh foldp}
 set dacchannels [channel_tracks $dacrows $order]
 # the folding nodes share one track below the steering switches
 lset dacchannels 0 [lmap entry [lindex $dacchannels 0] {expr {$entry eq "foldp" ? {foldp foldn} : $entry}}]
 
 build_group dac $dacrows $dacchannels {
     {foldp left 0} {foldn right 0}
-} {vss vdd vbp trim0 trim1 trim2 trim3 trim4 trim5} \
-    {left {cell0 cell1 cell2 cell3 cell4 cell5 cellc dacb} right {cell0 cell1 cell2 cell3 cell4 cell5 cellc dacb}}
+} {vss vdd vbp trim0 trim1 trim2 trim3 trim4 trim5 trim_half} \
+    {left {cell0 cell1 cell2 cell3 cell4 cell5 cellc cellh dacb}
+     right {cell0 cell1 cell2 cell3 cell4 cell5 cellc cellh dacb}}
 
 # Groups file
 
