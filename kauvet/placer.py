@@ -282,10 +282,6 @@ class Builder:
                 hop_turns.append(self.turn(before, after))
             if hop_turns:
                 self.parity(hop_turns, start.exit, OPPOSITE[end.exit])
-            for earlier, later in zip(hop_turns, hop_turns[1:]):
-                # Bends come first in a hop and straight splits after them, which removes equivalent
-                # orderings from the search.
-                model.row({earlier: 1, later: -1}, lower=0)
             turns.extend(hop_turns)
             self.segments.extend(hop_segments)
             if hop + 1 < len(self.plan.segments[net]):

@@ -150,6 +150,22 @@ def test_routes_go_around_block(tmp_path):
     assert bends == {"a": 4, "b": 4}
 
 
+def test_straight_split_goes_on_the_long_leg(tmp_path, capsys):
+    core, places, routes, lengths, bends = run("short_leg", tmp_path)
+    assert bends == {"a": 1, "b": 1}
+    assert lengths == {"a": 22, "b": 22}
+    assert routes == {"a": [(0, 9), (20, 9), (20, 10)], "b": [(25, 0), (25, 6), (40, 6)]}
+    assert "pass 1 (blurred, 3 segments a hop)" in capsys.readouterr().out
+
+
+def test_only_the_last_segment_nears_the_wall(tmp_path):
+    core, places, routes, lengths, bends = run("wall", tmp_path)
+    assert places["wall"] == (7, 0)
+    assert bends == {"a": 0, "r": 1}
+    assert lengths == {"a": 100, "r": 100}
+    assert routes == {"a": [(1, 0), (1, 100)], "r": [(23, 0), (23, 92), (17, 92)]}
+
+
 def test_solve_is_repeatable(tmp_path):
     first, second = tmp_path / "first.tcl", tmp_path / "second.tcl"
     for output in (first, second):
