@@ -1,6 +1,7 @@
 """Placement of OTA1's device groups and routes of its paired nets, solved as one mixed-integer program."""
 import argparse
 import math
+import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -69,7 +70,7 @@ class Solution:
 
     @property
     def wire(self):
-        return sum(polyline_length(chain) for chain in self.points.values()) * self.grid
+        return sum(metal_length(chain) for chain in self.points.values()) * self.grid
 
     def score(self):
         return sum(self.bends.values()), self.wire
@@ -152,6 +153,7 @@ class Builder:
         self.bend = core.bend / grid
         self.places, self.points, self.segments, self.turns = {}, {}, [], {}
         self.overlapping = set()
+        self.arrivals, self.stubs = {}, {}
         self.warnings = []
         self.weight = 1
 
@@ -172,6 +174,7 @@ class Builder:
         self.symmetry()
         for net in self.core.paired_nets():
             self.route(net)
+        self.retraces()
         self.lengths()
         self.keep_apart()
 
@@ -184,6 +187,7 @@ class Builder:
             self.weight = weight = 1 + sum(self.model.upper[length] for length in lengths)
             self.model.cost = {turn: weight for turn in bends}
             self.model.cost.update({length: 1 for length in lengths})
+            self.model.cost.update({stub: -1 for stubs in self.stubs.values() for stub in stubs})
         if bends and self.plan.bends_at_least:
             self.model.row(bends, lower=self.plan.bends_at_least)
         if bends and self.plan.bends_at_most is not None:
@@ -257,8 +261,6 @@ class Builder:
             chain.append(self.pin_point(end))
             points.extend(chain[1:])
 
-            # A middle pin is reached and left through its own edge, so the route doubles back over
-            # the stub and both passes count in its length.
             hop_segments = []
             for index in range(count):
                 fixed = None
@@ -287,7 +289,28 @@ class Builder:
             if hop + 1 < len(self.plan.segments[net]):
                 arrival = len(self.segments) - 1
                 self.overlapping |= {(arrival - 1, arrival + 1), (arrival, arrival + 2)}
+                self.arrivals.setdefault(net, []).append(arrival)
         self.points[net] = points
+
+    def retraces(self):
+        # A middle pin is reached and left through one edge, so the route runs twice over the stub.
+        # The metal shared is the shorter of the arrival and the departure, and the spacing to every
+        # other segment keeps it the only metal a route shares with itself.
+        model = self.model
+        for net, arrivals in self.arrivals.items():
+            self.stubs[net] = []
+            for arrival in arrivals:
+                into, out = self.segments[arrival], self.segments[arrival + 1]
+                (inward,) = [name for name in DIRECTIONS if model.lower[into["dir"][name]] == 1]
+                first, second = into["len"][inward], out["len"][OPPOSITE[inward]]
+                big = max(model.upper[first], model.upper[second])
+                stub = model.var(0, min(model.upper[first], model.upper[second]))
+                shorter = model.binary()
+                model.row({stub: 1, first: -1}, upper=0)
+                model.row({stub: 1, second: -1}, upper=0)
+                model.row({stub: 1, first: -1, shorter: big}, lower=0)
+                model.row({stub: 1, second: -1, shorter: -big}, lower=-big)
+                self.stubs[net].append(stub)
 
     def parity(self, turns, leaving, arriving):
         """A hop that leaves and arrives on different axes bends an odd number of times, else an even one,
@@ -367,6 +390,8 @@ class Builder:
                             terms[length] = sign * bend.denominator
                 for turn in self.turns[net]:
                     terms[turn] = sign * bend.numerator
+                for stub in self.stubs.get(net, []):
+                    terms[stub] = -sign * bend.denominator
             self.model.row(terms, lower=0, upper=0)
 
     def keep_apart(self):
@@ -443,8 +468,28 @@ def polyline_bends(points):
     return sum(1 for a, b in zip(steps, steps[1:]) if (a[0] == 0) != (b[0] == 0))
 
 
-def polyline_length(points):
-    return sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(points, points[1:]))
+def metal_length(points):
+    """Length of a route's centre line as drawn: a stretch run more than once counts once."""
+    lines = {}
+    for a, b in zip(points, points[1:]):
+        if a == b:
+            continue
+        if a[0] != b[0] and a[1] != b[1]:
+            raise ValueError(f"segment from {a} to {b} is slanted")
+        key = ("across", a[1]) if a[1] == b[1] else ("along", a[0])
+        axis = 0 if key[0] == "across" else 1
+        lines.setdefault(key, []).append(sorted((a[axis], b[axis])))
+    total = 0
+    for spans in lines.values():
+        spans.sort()
+        low, high = spans[0]
+        for start, end in spans[1:]:
+            if start > high:
+                total += high - low
+                low = start
+            high = max(high, end)
+        total += high - low
+    return total
 
 
 def simplify(points, keep):
@@ -485,7 +530,10 @@ def extract(builder, result):
         bends[net] = int(sum(values[turn] for turn in builder.turns[net]))
         if bends[net] != polyline_bends(chain):
             raise PlacementError(f"{net} has {polyline_bends(chain)} bends drawn but {bends[net]} counted")
-        lengths[net] = polyline_length(chain) * core.grid + bends[net] * core.bend
+        wire = sum(int(values[length]) for segment in builder.segments if segment["net"] == net
+                   for length in segment["len"].values())
+        wire -= sum(int(values[stub]) for stub in builder.stubs.get(net, []))
+        lengths[net] = wire * core.grid + bends[net] * core.bend
     # the wire length in the objective is below one weight, so the bound on bends drops it
     bound = result.mip_dual_bound if result.mip_dual_bound is not None else 0
     least = max(0, math.ceil((bound - (builder.weight - 1)) / builder.weight - 1e-6))
@@ -657,6 +705,46 @@ def routes(core, solution):
     return result
 
 
+def length_record(core, text, source="<placement>"):
+    """Reported and drawn length of every paired net in a written placement, as (net, reported, drawn)."""
+    routes, lengths = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        where = f"{source}:{number}"
+        match = re.fullmatch(r"set (place|route|length)\((\w+)\) (\{[^{}]*\}|[^\s{}]+)", line.strip())
+        if not match:
+            raise PlacementError(f"{where}: cannot read '{line}'")
+        kind, name, value = match.groups()
+        try:
+            numbers = [Fraction(word) for word in value.strip("{}").split()]
+        except (ValueError, ZeroDivisionError):
+            raise PlacementError(f"{where}: '{value}' holds something other than numbers") from None
+        if kind == "route":
+            if len(numbers) < 4 or len(numbers) % 2:
+                raise PlacementError(f"{where}: route of {name} needs two or more x y points")
+            routes[name] = list(zip(numbers[0::2], numbers[1::2]))
+        elif kind == "length":
+            if len(numbers) != 1:
+                raise PlacementError(f"{where}: length of {name} is not one number")
+            lengths[name] = numbers[0]
+
+    rows = []
+    for net in core.paired_nets():
+        if net not in routes or net not in lengths:
+            raise PlacementError(f"{source}: no route or no length of {net}")
+        try:
+            wire = metal_length(routes[net])
+        except ValueError as error:
+            raise PlacementError(f"{source}: route of {net}: {error}") from None
+        rows.append((net, lengths[net], wire + polyline_bends(routes[net]) * core.bend))
+    wrong = [f"{net} {decimal(reported)} um against {decimal(drawn)} um"
+             for net, reported, drawn in rows if reported != drawn]
+    if wrong:
+        raise PlacementError(f"{source}: reported length differs from the metal drawn: {', '.join(wrong)}")
+    return rows
+
+
 def write_tcl(core, solution, path, source):
     grid = core.grid
     lines = [f"# generated by kauvet/placer.py from {source}; do not edit"]
@@ -690,14 +778,23 @@ def main(argv=None):
     except (OSError, LayoutFileError, PlacementError) as error:
         print(f"placer: error: {error}", file=sys.stderr)
         return 1
+    # The lengths are read back from the file as written, so a route that shares metal with itself
+    # cannot pass with the length the program counted.
     try:
         write_tcl(core, solution, args.output, args.groups)
+        rows = length_record(core, Path(args.output).read_text(), args.output)
+    except PlacementError as error:
+        Path(args.output).unlink(missing_ok=True)
+        print(f"placer: error: {error}", file=sys.stderr)
+        return 1
     except OSError as error:
         print(f"placer: error: {error}", file=sys.stderr)
         return 1
+    drawn = {net: length for net, _, length in rows}
     for first, second in core.pairs:
         print(f"{first}/{second}: {decimal(solution.lengths[first])} um, "
-              f"{solution.bends[first]} and {solution.bends[second]} bends")
+              f"{solution.bends[first]} and {solution.bends[second]} bends, "
+              f"drawn {decimal(drawn[first])} and {decimal(drawn[second])} um")
     return 0
 
 
