@@ -239,10 +239,21 @@ class Builder:
         return x, y
 
     def free_point(self, centre):
-        margin = math.ceil(self.wire / 2)
-        x = self.window(margin, self.width - margin, None if centre is None else centre[0])
-        y = self.window(margin, self.height - margin, None if centre is None else centre[1])
+        # A point may lie on the outline only as an empty piece at a port, because every segment
+        # keeps half its width inside the outline across its run (see inside()).
+        x = self.window(0, self.width, None if centre is None else centre[0])
+        y = self.window(0, self.height, None if centre is None else centre[1])
         return self.model.var(*x), self.model.var(*y)
+
+    def inside(self, segment):
+        margin = math.ceil(self.wire / 2)
+        (x, y), flags = segment["start"], segment["dir"]
+        across = {flags["right"]: margin, flags["left"]: margin}
+        along = {flags["up"]: margin, flags["down"]: margin}
+        self.model.row({y: 1, **negate(across)}, lower=0)
+        self.model.row({y: 1, **across}, upper=self.height)
+        self.model.row({x: 1, **negate(along)}, lower=0)
+        self.model.row({x: 1, **along}, upper=self.width)
 
     def route(self, net):
         model = self.model
@@ -284,6 +295,13 @@ class Builder:
                 hop_turns.append(self.turn(before, after))
             if hop_turns:
                 self.parity(hop_turns, start.exit, OPPOSITE[end.exit])
+            last = hop == len(self.plan.segments[net]) - 1
+            self.pieces(hop_segments, hop_turns, "end" if last else "start" if hop == 0 else None)
+            for index, segment in enumerate(hop_segments):
+                segment["turns"] = hop_turns
+                segment["piece"] = index
+                segment["loose"] = [(start.group, hop_turns[:index]), (end.group, hop_turns[index:])]
+                self.inside(segment)
             turns.extend(hop_turns)
             self.segments.extend(hop_segments)
             if hop + 1 < len(self.plan.segments[net]):
@@ -311,6 +329,29 @@ class Builder:
                 model.row({stub: 1, first: -1, shorter: big}, lower=0)
                 model.row({stub: 1, second: -1, shorter: -big}, lower=-big)
                 self.stubs[net].append(stub)
+
+    def pieces(self, segments, turns, spare):
+        # A straight split cannot always be drawn, since each piece is a grid step or more. So the
+        # segments a hop does not bend between may be empty, and they gather at its end pin, or at its
+        # start pin when the hop ends at a middle pin, whose stub must stay one whole segment.
+        model = self.model
+        for index, segment in enumerate(segments):
+            allowance = None
+            if spare == "end" and index > 0:
+                allowance = turns[index - 1]
+            elif spare == "start" and index < len(segments) - 1:
+                allowance = turns[index]
+            for name in DIRECTIONS:
+                length, flag = segment["len"][name], segment["dir"][name]
+                if allowance is None:
+                    model.row({length: 1, flag: -1}, lower=0)
+                else:
+                    model.row({length: 1, flag: -1, allowance: -1}, lower=-1)
+        for earlier, later in zip(turns, turns[1:]):
+            if spare == "end":
+                model.row({earlier: 1, later: -1}, lower=0)
+            elif spare == "start":
+                model.row({earlier: 1, later: -1}, upper=0)
 
     def parity(self, turns, leaving, arriving):
         """A hop that leaves and arrives on different axes bends an odd number of times, else an even one,
@@ -347,7 +388,6 @@ class Builder:
         model.row({yb: 1, ya: -1, lengths["up"]: -1, lengths["down"]: 1}, lower=0, upper=0)
         for name in DIRECTIONS:
             length, flag = lengths[name], direction[name]
-            model.row({length: 1, flag: -1}, lower=0)
             model.row({length: 1, flag: -max(1, hi[length])}, upper=0)
         record = {"net": net, "hop": hop, "start": start, "end": end, "dir": direction,
                   "len": lengths, "exempt": exempt}
@@ -430,6 +470,9 @@ class Builder:
             return [below(first, second, "x", clearance), below(second, first, "x", clearance),
                     below(first, second, "y", clearance), below(second, first, "y", clearance)]
 
+        def at_most(turns, count):
+            return ({turn: 1 for turn in turns}, 0, len(turns), count)
+
         # groups
         edges = {name: group_edges(name) for name in names}
         for i, first in enumerate(names):
@@ -443,18 +486,28 @@ class Builder:
                 model.separate(chosen)
 
         # wires against groups
+        # Every piece of a hop's first leg may touch its start group, and every piece of its last leg
+        # its end group, as the whole leg would.
         wires = [wire_edges(segment) for segment in self.segments]
         for i, (segment, wire) in enumerate(zip(self.segments, wires)):
             for name in names:
                 if name not in segment["exempt"]:
-                    model.separate(pick(sides(wire, edges[name], gap + half), ("wire", i, name)))
+                    options = pick(sides(wire, edges[name], gap + half), ("wire", i, name))
+                    options += [at_most(turns, 0) for group, turns in segment["loose"] if group == name]
+                    model.separate(options)
+
         # Wires of one net stay apart too, so that no stretch of metal counts twice in its length. The
-        # exceptions are neighbours and the stub into a middle pin, which the route must retrace.
+        # exceptions are pieces of one leg or of neighbouring legs, and the stub into a middle pin,
+        # which the route must retrace.
         for i, first in enumerate(self.segments):
             for j in range(i + 1, len(self.segments)):
-                if self.segments[j]["net"] == first["net"] and (j == i + 1 or (i, j) in self.overlapping):
+                second = self.segments[j]
+                if second["net"] == first["net"] and (j == i + 1 or (i, j) in self.overlapping):
                     continue
-                model.separate(pick(sides(wires[i], wires[j], gap + self.wire), ("wires", i, j)))
+                options = pick(sides(wires[i], wires[j], gap + self.wire), ("wires", i, j))
+                if second["net"] == first["net"] and second["hop"] == first["hop"]:
+                    options.append(at_most(first["turns"][first["piece"]:second["piece"]], 1))
+                model.separate(options)
 
 
 def negate(terms):
@@ -576,14 +629,16 @@ def refined_plan(core, solution, tau, most):
     segments, points = {}, {}
     for net, hops in solution.hops.items():
         segments[net], points[net] = [], []
-        for hop in hops:
+        for number, hop in enumerate(hops):
             corners = simplify(hop, keep={0, len(hop) - 1})
             count = len(corners) - 1
             guess = list(corners)
-            # The spare stays within pass 1's segment count, so pass 1's bound still holds.
+            # The spare stays within pass 1's segment count, so pass 1's bound still holds. It goes
+            # on the first leg of a hop that keeps its spares at the start, else on the last leg.
             if 1 < count < most:
-                a, b = corners[-2], corners[-1]
-                guess.insert(-1, ((a[0] + b[0]) // 2, (a[1] + b[1]) // 2))
+                at = 1 if number == 0 and len(hops) > 1 else -1
+                a, b = corners[at - 1], corners[at]
+                guess.insert(at, ((a[0] + b[0]) // 2, (a[1] + b[1]) // 2))
                 count += 1
             segments[net].append(count)
             points[net].append(guess)
@@ -622,9 +677,21 @@ def fixed_sides(core, solution, wires=False):
 
 
 def orientations(solution):
-    """Each segment's axis in an earlier solution, in the order the builder makes them."""
-    return ["across" if a[1] == b[1] else "along"
-            for chain in solution.points.values() for a, b in zip(chain, chain[1:])]
+    """Each segment's axis in an earlier solution, in the order the builder makes them.
+
+    An empty segment takes the axis of the nearest drawn one in its hop, before it if there is one."""
+    result = []
+    for hops in solution.hops.values():
+        for hop in hops:
+            steps = [(b[0] - a[0], b[1] - a[1]) for a, b in zip(hop, hop[1:])]
+            axes = [None if step == (0, 0) else "across" if step[1] == 0 else "along" for step in steps]
+            for index, axis in enumerate(axes):
+                if axis is None:
+                    before = [known for known in axes[:index] if known]
+                    after = [known for known in axes[index:] if known]
+                    axis = before[-1] if before else after[0]
+                result.append(axis)
+    return result
 
 
 def place(core, settings=None, log=None):

@@ -167,7 +167,8 @@ def test_straight_split_goes_on_the_long_leg(tmp_path, capsys):
     assert bends == {"a": 1, "b": 1}
     assert lengths == {"a": 22, "b": 22}
     assert routes == {"a": [(0, 9), (20, 9), (20, 10)], "b": [(25, 0), (25, 6), (40, 6)]}
-    assert "pass 1 (blurred, 3 segments a hop)" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "pass 1 (blurred, 3 segments a hop)" in out and "4 segments a hop" not in out
 
 
 def test_only_the_last_segment_nears_the_wall(tmp_path):
