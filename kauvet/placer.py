@@ -721,7 +721,7 @@ def place(core, settings=None, log=None):
                 placed = solve_pass(core, plan, settings.node_limit, "pass 2 (placed, pass 1's topology)",
                                     log, warned)
             except (Infeasible, NoAnswer):
-                plan = Plan(segments=segments, bends_at_least=lowest)
+                plan = Plan(segments=segments, bends_at_least=lowest, shortest=True)
                 placed = solve_pass(core, plan, settings.node_limit,
                                     f"pass 2 (placed, free, {count} segments a hop)", log, warned)
             break
