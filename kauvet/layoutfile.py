@@ -77,7 +77,8 @@ def parse(text, source="<groups>"):
             if key in single:
                 raise LayoutFileError(f"{where}: second '{key}' record (first on line {lines[key]})")
             values = [number(word, where) for word in fields]
-            if any(value < 0 for value in values) or (key not in ("spacing", "bend") and 0 in values):
+            # A bend may be shorter than its centre line, so its length alone may be negative.
+            if key != "bend" and (any(value < 0 for value in values) or (key != "spacing" and 0 in values)):
                 raise LayoutFileError(f"{where}: '{key}' must be positive")
             single[key] = values if key == "outline" else values[0]
             lines[key] = index

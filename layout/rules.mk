@@ -25,5 +25,6 @@ $(LAYOUT)/ota1.gds: layout/ota1.tcl layout/draw.tcl $(LAYOUT)/ota1_place.tcl $(L
 # equivalent length of a met2 bend, kept in the repository
 bend:
 	mkdir -p $(LAYOUT)
+	rm -f layout/bend.txt
 	$(MAGIC) layout/bend.tcl < /dev/null > $(LAYOUT)/bend.log 2>&1
-	grep -q '^bend_um' layout/bend.txt
+	grep -q '^bend_um' layout/bend.txt || { grep -i -A3 error $(LAYOUT)/bend.log; exit 1; }

@@ -201,6 +201,17 @@ def test_stub_against_a_longer_partner(tmp_path):
     assert lengths == {"a": 114, "b": 114}
 
 
+def test_negative_bend_shortens_both_routes(tmp_path):
+    text = (CASES / "placer_short_leg.txt").read_text().replace("bend 1", "bend -0.25")
+    groups = tmp_path / "short_leg_negative.txt"
+    groups.write_text(text)
+    assert placer.main([str(groups), str(tmp_path / "short_leg_negative.tcl")]) == 0
+    places, routes, lengths = read_tcl(tmp_path / "short_leg_negative.tcl")
+    bends = check_layout(layoutfile.read(groups), places, routes, lengths)
+    assert bends == {"a": 1, "b": 1}
+    assert lengths == {"a": Fraction(83, 4), "b": Fraction(83, 4)}
+
+
 def test_solve_is_repeatable(tmp_path):
     first, second = tmp_path / "first.tcl", tmp_path / "second.tcl"
     for output in (first, second):
@@ -286,6 +297,7 @@ PAIR = "pin core a 7 0\npin block a 1 0\npin core b 13 0\npin block b 7 0\npair 
     (HEADER + "grid 0.25\n" + PAIR, "second 'grid' record"),
     (HEADER + "gruop other 1 1\n" + PAIR, "unknown record 'gruop'"),
     (HEADER.replace("8 4", "8 four") + PAIR, "'four' is not a number"),
+    (HEADER.replace("spacing 0.5", "spacing -0.5") + PAIR, "'spacing' must be positive"),
     (HEADER + PAIR.replace("block a 1 0", "block a 1 1"), "not on the edge of block"),
     (HEADER + PAIR.replace("block a 1 0", "block a 1.25 0"), "off the grid"),
     (HEADER + PAIR.replace("block a 1 0", "block a 0 0"), "corner"),
