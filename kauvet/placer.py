@@ -53,6 +53,8 @@ class Plan:
     bends_at_least: int = 0
     bends_at_most: int = None
     shortest: bool = False
+    wire_at_most: int = None
+    stacked: bool = False
 
 
 @dataclass
@@ -67,6 +69,7 @@ class Solution:
     size: str = ""
     seconds: float = 0
     optimal: bool = False
+    extent: tuple = None
 
     @property
     def wire(self):
@@ -154,6 +157,7 @@ class Builder:
         self.places, self.points, self.segments, self.turns = {}, {}, [], {}
         self.overlapping = set()
         self.arrivals, self.stubs = {}, {}
+        self.stack = None
         self.warnings = []
         self.weight = 1
 
@@ -192,7 +196,40 @@ class Builder:
             self.model.row(bends, lower=self.plan.bends_at_least)
         if bends and self.plan.bends_at_most is not None:
             self.model.row(bends, upper=self.plan.bends_at_most)
+        if self.plan.wire_at_most is not None:
+            self.model.row(self.wire_terms(), upper=self.plan.wire_at_most)
+        if self.plan.stacked:
+            self.model.cost = self.stack_cost()
         return self.model
+
+    def wire_terms(self):
+        terms = {length: 1 for segment in self.segments for length in segment["len"].values()}
+        terms.update({stub: -1 for stubs in self.stubs.values() for stub in stubs})
+        return terms
+
+    def stack_cost(self):
+        # The box around all groups comes first: its height plus width, weighted above the pull
+        # that then settles every group towards the box's lower left corner, so that a group with
+        # room around it rests on a neighbour instead of wherever the solver leaves it. A mirrored
+        # pair keeps its sum of x whatever it does, so it is drawn together instead.
+        model = self.model
+        bottom, top = model.var(0, self.height), model.var(0, self.height)
+        left, right = model.var(0, self.width), model.var(0, self.width)
+        self.stack = (left, bottom, right, top)
+        for name, (x, y) in self.places.items():
+            width, height = self.sizes[name]
+            model.row({left: 1, x: -1}, upper=0)
+            model.row({bottom: 1, y: -1}, upper=0)
+            model.row({right: 1, x: -1}, lower=width)
+            model.row({top: 1, y: -1}, lower=height)
+        count = len(self.places)
+        weight = 1 + count * (self.width + self.height)
+        cost = {top: weight, right: weight, bottom: -weight - count, left: -weight - count}
+        for x, y in self.places.values():
+            cost[x] = cost[y] = 1
+        for first, second in self.core.mirrors:
+            cost[self.places[first][0]], cost[self.places[second][0]] = -1, 1
+        return cost
 
     def place_groups(self):
         for name, (width, height) in self.sizes.items():
@@ -590,7 +627,11 @@ def extract(builder, result):
     # the wire length in the objective is below one weight, so the bound on bends drops it
     bound = result.mip_dual_bound if result.mip_dual_bound is not None else 0
     least = max(0, math.ceil((bound - (builder.weight - 1)) / builder.weight - 1e-6))
-    return Solution(places, points, hops, bends, lengths, least, core.grid)
+    solution = Solution(places, points, hops, bends, lengths, least, core.grid)
+    if builder.stack:
+        left, bottom, right, top = (int(values[index]) for index in builder.stack)
+        solution.extent = ((right - left) * core.grid, (top - bottom) * core.grid)
+    return solution
 
 
 def solve_pass(core, plan, node_limit, label, log, warned, quiet=False):
@@ -619,6 +660,11 @@ def solve_pass(core, plan, node_limit, label, log, warned, quiet=False):
 
 
 def summary(solution, size, seconds):
+    if solution.extent:
+        note = "optimal" if solution.optimal else "node limit"
+        width, height = solution.extent
+        return (f"{size}, objective groups in {decimal(width)} x {decimal(height)} um ({note}), "
+                f"{sum(solution.bends.values())} bends, wire {decimal(solution.wire)} um, {seconds:.2f} s")
     note = "optimal" if solution.optimal else f"node limit, at least {solution.least_bends}"
     return (f"{size}, objective {sum(solution.bends.values())} bends ({note}), "
             f"wire {decimal(solution.wire)} um, {seconds:.2f} s")
@@ -643,6 +689,20 @@ def refined_plan(core, solution, tau, most):
             segments[net].append(count)
             points[net].append(guess)
     return Plan(segments=segments, points=points, places=dict(solution.places), tau=tau)
+
+
+def stacked_plan(core, solution, tau):
+    """An earlier solution's chains as they stand, so that it stays feasible, with its bends and wire as limits.
+
+    Groups without a paired pin lose their window, as nothing but the stack holds them."""
+    carrying = {pin.group for pin in core.pins if pin.net in core.paired_nets()}
+    segments = {net: [len(hop) - 1 for hop in hops] for net, hops in solution.hops.items()}
+    points = {net: [list(hop) for hop in hops] for net, hops in solution.hops.items()}
+    places = {name: place for name, place in solution.places.items() if name in carrying}
+    bends = sum(solution.bends.values())
+    wire = sum(solution.lengths[net] - solution.bends[net] * core.bend for net in core.paired_nets()) / core.grid
+    return Plan(segments=segments, points=points, places=places, tau=tau, bends_at_least=bends,
+                bends_at_most=bends, wire_at_most=int(wire), stacked=True)
 
 
 def fixed_sides(core, solution, wires=False):
@@ -747,6 +807,13 @@ def place(core, settings=None, log=None):
             break
     rounds = f"{round_number} round" + ("s" if round_number > 1 else "")
     log(summary(best, solution.size.replace(label, f"pass 3 (refined, {rounds})"), seconds))
+
+    # Bends and wire stay as pass 3 left them, so the groups' box decides only among its ties.
+    plan = stacked_plan(core, best, int(size * settings.refine_window))
+    try:
+        best = solve_pass(core, plan, settings.node_limit, "pass 4 (stacked)", log, warned)
+    except NoAnswer:
+        log("warning: pass 4 found no answer, so the groups stay where pass 3 left them")
 
     for first, second in core.pairs:
         if best.lengths[first] != best.lengths[second]:

@@ -139,9 +139,11 @@ def test_straight_pair_has_no_bends(tmp_path, capsys):
     assert bends == {"a": 0, "b": 0}
     assert lengths["a"] == places["block"][1]
     passes = [line for line in capsys.readouterr().out.splitlines() if line.startswith("pass")]
-    assert len(passes) == 3
-    for line in passes:
+    assert len(passes) == 4
+    for line in passes[:3]:
         assert re.search(r"\d+ variables, \d+ constraints, objective 0 bends .* [\d.]+ s$", line)
+    assert re.search(r"\d+ variables, \d+ constraints, objective groups in [\d.]+ x [\d.]+ um \(optimal\), "
+                     r"0 bends, wire [\d.]+ um, [\d.]+ s$", passes[3])
 
 
 def test_short_net_grows_with_bends(tmp_path):
@@ -160,6 +162,17 @@ def test_pair_length_fixes_placement(tmp_path):
 def test_routes_go_around_block(tmp_path):
     core, places, routes, lengths, bends = run("around", tmp_path)
     assert bends == {"a": 4, "b": 4}
+
+
+def test_groups_without_pins_stack_on_the_block(tmp_path, capsys):
+    core, places, routes, lengths, bends = run("stack", tmp_path)
+    assert bends == {"a": 0, "b": 0}
+    assert lengths == {"a": Fraction(1, 2), "b": Fraction(1, 2)}
+    assert places == {"block": (6, Fraction(1, 2)), "left": (Fraction(13, 2), Fraction(11, 2)),
+                      "right": (Fraction(21, 2), Fraction(11, 2)), "bar": (5, Fraction(17, 2)),
+                      "lid": (7, Fraction(21, 2))}
+    assert re.search(r"^pass 4 \(stacked\): .* objective groups in 10 x 12 um \(optimal\)",
+                     capsys.readouterr().out, re.MULTILINE)
 
 
 def test_straight_split_goes_on_the_long_leg(tmp_path, capsys):
@@ -316,7 +329,7 @@ def test_ota1_core(tmp_path, capsys):
     assert sum(bends.values()) == 4
     assert bends["inp"] == bends["inn"] == 0
     out = capsys.readouterr().out
-    assert out.count("optimal") == 3
+    assert out.count("optimal") == 4
 
 
 def test_width_off_grid_is_centred_to_nearest_step(tmp_path, capsys):
