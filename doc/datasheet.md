@@ -63,8 +63,9 @@ kit's device generators, in six groups centred on one vertical axis: the input p
 ABBABAAB common-centroid row between two dummies, the tail, the NMOS and PMOS source and
 cascode stacks, the CMFB with the load capacitors, and the trim DAC's unit array, half-LSB unit
 included, between the folding nodes. The mixed-integer program in `kauvet/placer.py` places the
-groups and routes the three paired nets on met2 at one equivalent length each (36.2, 196.45 and
-127.85 um). The core is 220.9 by 365.7 um inside its supply trunks (84,106 um2 with them).
+groups and routes the three paired nets on met2 at one equivalent length each (16.002, 188.936
+and 125.336 um), then closes the groups into one stack 315.7 um high, each group 2 um from the
+next. The core is 220.9 by 365.7 um inside its supply trunks (84,106 um2 with them).
 
 ![drawn core of OTA1](ota1_layout.png)
 
