@@ -65,7 +65,8 @@ cascode stacks, the CMFB with the load capacitors, and the trim DAC's unit array
 included, between the folding nodes. The mixed-integer program in `kauvet/placer.py` places the
 groups and routes the three paired nets on met2 at one equivalent length each (16.002, 188.936
 and 125.336 um), then closes the groups into one stack 315.7 um high, each group 2 um from the
-next. The core is 220.9 by 365.7 um inside its supply trunks (84,106 um2 with them).
+next. The stack leaves the lowest 50 um of the 220.9 by 365.7 um outline empty, so the cell,
+supply trunks included, is 266.2 by 315.95 um (84,106 um2).
 
 ![drawn core of OTA1](ota1_layout.png)
 
