@@ -1,6 +1,7 @@
 """Placement of OTA1's device groups and routes of its paired nets, solved as one mixed-integer program."""
 import argparse
 import math
+import re
 import sys
 import time
 from dataclasses import dataclass, field
@@ -52,6 +53,8 @@ class Plan:
     bends_at_least: int = 0
     bends_at_most: int = None
     shortest: bool = False
+    wire_at_most: int = None
+    stacked: bool = False
 
 
 @dataclass
@@ -66,10 +69,11 @@ class Solution:
     size: str = ""
     seconds: float = 0
     optimal: bool = False
+    extent: tuple = None
 
     @property
     def wire(self):
-        return sum(polyline_length(chain) for chain in self.points.values()) * self.grid
+        return sum(metal_length(chain) for chain in self.points.values()) * self.grid
 
     def score(self):
         return sum(self.bends.values()), self.wire
@@ -152,6 +156,8 @@ class Builder:
         self.bend = core.bend / grid
         self.places, self.points, self.segments, self.turns = {}, {}, [], {}
         self.overlapping = set()
+        self.arrivals, self.stubs = {}, {}
+        self.stack = None
         self.warnings = []
         self.weight = 1
 
@@ -172,6 +178,7 @@ class Builder:
         self.symmetry()
         for net in self.core.paired_nets():
             self.route(net)
+        self.retraces()
         self.lengths()
         self.keep_apart()
 
@@ -184,11 +191,45 @@ class Builder:
             self.weight = weight = 1 + sum(self.model.upper[length] for length in lengths)
             self.model.cost = {turn: weight for turn in bends}
             self.model.cost.update({length: 1 for length in lengths})
+            self.model.cost.update({stub: -1 for stubs in self.stubs.values() for stub in stubs})
         if bends and self.plan.bends_at_least:
             self.model.row(bends, lower=self.plan.bends_at_least)
         if bends and self.plan.bends_at_most is not None:
             self.model.row(bends, upper=self.plan.bends_at_most)
+        if self.plan.wire_at_most is not None:
+            self.model.row(self.wire_terms(), upper=self.plan.wire_at_most)
+        if self.plan.stacked:
+            self.model.cost = self.stack_cost()
         return self.model
+
+    def wire_terms(self):
+        terms = {length: 1 for segment in self.segments for length in segment["len"].values()}
+        terms.update({stub: -1 for stubs in self.stubs.values() for stub in stubs})
+        return terms
+
+    def stack_cost(self):
+        # The box around all groups comes first: its height plus width, weighted above the pull
+        # that then settles every group towards the box's lower left corner, so that a group with
+        # room around it rests on a neighbour instead of wherever the solver leaves it. A mirrored
+        # pair keeps its sum of x whatever it does, so it is drawn together instead.
+        model = self.model
+        bottom, top = model.var(0, self.height), model.var(0, self.height)
+        left, right = model.var(0, self.width), model.var(0, self.width)
+        self.stack = (left, bottom, right, top)
+        for name, (x, y) in self.places.items():
+            width, height = self.sizes[name]
+            model.row({left: 1, x: -1}, upper=0)
+            model.row({bottom: 1, y: -1}, upper=0)
+            model.row({right: 1, x: -1}, lower=width)
+            model.row({top: 1, y: -1}, lower=height)
+        count = len(self.places)
+        weight = 1 + count * (self.width + self.height)
+        cost = {top: weight, right: weight, bottom: -weight - count, left: -weight - count}
+        for x, y in self.places.values():
+            cost[x] = cost[y] = 1
+        for first, second in self.core.mirrors:
+            cost[self.places[first][0]], cost[self.places[second][0]] = -1, 1
+        return cost
 
     def place_groups(self):
         for name, (width, height) in self.sizes.items():
@@ -235,10 +276,21 @@ class Builder:
         return x, y
 
     def free_point(self, centre):
-        margin = math.ceil(self.wire / 2)
-        x = self.window(margin, self.width - margin, None if centre is None else centre[0])
-        y = self.window(margin, self.height - margin, None if centre is None else centre[1])
+        # A point may lie on the outline only as an empty piece at a port, because every segment
+        # keeps half its width inside the outline across its run (see inside()).
+        x = self.window(0, self.width, None if centre is None else centre[0])
+        y = self.window(0, self.height, None if centre is None else centre[1])
         return self.model.var(*x), self.model.var(*y)
+
+    def inside(self, segment):
+        margin = math.ceil(self.wire / 2)
+        (x, y), flags = segment["start"], segment["dir"]
+        across = {flags["right"]: margin, flags["left"]: margin}
+        along = {flags["up"]: margin, flags["down"]: margin}
+        self.model.row({y: 1, **negate(across)}, lower=0)
+        self.model.row({y: 1, **across}, upper=self.height)
+        self.model.row({x: 1, **negate(along)}, lower=0)
+        self.model.row({x: 1, **along}, upper=self.width)
 
     def route(self, net):
         model = self.model
@@ -257,8 +309,6 @@ class Builder:
             chain.append(self.pin_point(end))
             points.extend(chain[1:])
 
-            # A middle pin is reached and left through its own edge, so the route doubles back over
-            # the stub and both passes count in its length.
             hop_segments = []
             for index in range(count):
                 fixed = None
@@ -282,16 +332,63 @@ class Builder:
                 hop_turns.append(self.turn(before, after))
             if hop_turns:
                 self.parity(hop_turns, start.exit, OPPOSITE[end.exit])
-            for earlier, later in zip(hop_turns, hop_turns[1:]):
-                # Bends come first in a hop and straight splits after them, which removes equivalent
-                # orderings from the search.
-                model.row({earlier: 1, later: -1}, lower=0)
+            last = hop == len(self.plan.segments[net]) - 1
+            self.pieces(hop_segments, hop_turns, "end" if last else "start" if hop == 0 else None)
+            for index, segment in enumerate(hop_segments):
+                segment["turns"] = hop_turns
+                segment["piece"] = index
+                segment["loose"] = [(start.group, hop_turns[:index]), (end.group, hop_turns[index:])]
+                self.inside(segment)
             turns.extend(hop_turns)
             self.segments.extend(hop_segments)
             if hop + 1 < len(self.plan.segments[net]):
                 arrival = len(self.segments) - 1
                 self.overlapping |= {(arrival - 1, arrival + 1), (arrival, arrival + 2)}
+                self.arrivals.setdefault(net, []).append(arrival)
         self.points[net] = points
+
+    def retraces(self):
+        # A middle pin is reached and left through one edge, so the route runs twice over the stub.
+        # The metal shared is the shorter of the arrival and the departure, and the spacing to every
+        # other segment keeps it the only metal a route shares with itself.
+        model = self.model
+        for net, arrivals in self.arrivals.items():
+            self.stubs[net] = []
+            for arrival in arrivals:
+                into, out = self.segments[arrival], self.segments[arrival + 1]
+                (inward,) = [name for name in DIRECTIONS if model.lower[into["dir"][name]] == 1]
+                first, second = into["len"][inward], out["len"][OPPOSITE[inward]]
+                big = max(model.upper[first], model.upper[second])
+                stub = model.var(0, min(model.upper[first], model.upper[second]))
+                shorter = model.binary()
+                model.row({stub: 1, first: -1}, upper=0)
+                model.row({stub: 1, second: -1}, upper=0)
+                model.row({stub: 1, first: -1, shorter: big}, lower=0)
+                model.row({stub: 1, second: -1, shorter: -big}, lower=-big)
+                self.stubs[net].append(stub)
+
+    def pieces(self, segments, turns, spare):
+        # A straight split cannot always be drawn, since each piece is a grid step or more. So the
+        # segments a hop does not bend between may be empty, and they gather at its end pin, or at its
+        # start pin when the hop ends at a middle pin, whose stub must stay one whole segment.
+        model = self.model
+        for index, segment in enumerate(segments):
+            allowance = None
+            if spare == "end" and index > 0:
+                allowance = turns[index - 1]
+            elif spare == "start" and index < len(segments) - 1:
+                allowance = turns[index]
+            for name in DIRECTIONS:
+                length, flag = segment["len"][name], segment["dir"][name]
+                if allowance is None:
+                    model.row({length: 1, flag: -1}, lower=0)
+                else:
+                    model.row({length: 1, flag: -1, allowance: -1}, lower=-1)
+        for earlier, later in zip(turns, turns[1:]):
+            if spare == "end":
+                model.row({earlier: 1, later: -1}, lower=0)
+            elif spare == "start":
+                model.row({earlier: 1, later: -1}, upper=0)
 
     def parity(self, turns, leaving, arriving):
         """A hop that leaves and arrives on different axes bends an odd number of times, else an even one,
@@ -328,7 +425,6 @@ class Builder:
         model.row({yb: 1, ya: -1, lengths["up"]: -1, lengths["down"]: 1}, lower=0, upper=0)
         for name in DIRECTIONS:
             length, flag = lengths[name], direction[name]
-            model.row({length: 1, flag: -1}, lower=0)
             model.row({length: 1, flag: -max(1, hi[length])}, upper=0)
         record = {"net": net, "hop": hop, "start": start, "end": end, "dir": direction,
                   "len": lengths, "exempt": exempt}
@@ -371,6 +467,8 @@ class Builder:
                             terms[length] = sign * bend.denominator
                 for turn in self.turns[net]:
                     terms[turn] = sign * bend.numerator
+                for stub in self.stubs.get(net, []):
+                    terms[stub] = -sign * bend.denominator
             self.model.row(terms, lower=0, upper=0)
 
     def keep_apart(self):
@@ -409,6 +507,9 @@ class Builder:
             return [below(first, second, "x", clearance), below(second, first, "x", clearance),
                     below(first, second, "y", clearance), below(second, first, "y", clearance)]
 
+        def at_most(turns, count):
+            return ({turn: 1 for turn in turns}, 0, len(turns), count)
+
         # groups
         edges = {name: group_edges(name) for name in names}
         for i, first in enumerate(names):
@@ -422,18 +523,28 @@ class Builder:
                 model.separate(chosen)
 
         # wires against groups
+        # Every piece of a hop's first leg may touch its start group, and every piece of its last leg
+        # its end group, as the whole leg would.
         wires = [wire_edges(segment) for segment in self.segments]
         for i, (segment, wire) in enumerate(zip(self.segments, wires)):
             for name in names:
                 if name not in segment["exempt"]:
-                    model.separate(pick(sides(wire, edges[name], gap + half), ("wire", i, name)))
+                    options = pick(sides(wire, edges[name], gap + half), ("wire", i, name))
+                    options += [at_most(turns, 0) for group, turns in segment["loose"] if group == name]
+                    model.separate(options)
+
         # Wires of one net stay apart too, so that no stretch of metal counts twice in its length. The
-        # exceptions are neighbours and the stub into a middle pin, which the route must retrace.
+        # exceptions are pieces of one leg or of neighbouring legs, and the stub into a middle pin,
+        # which the route must retrace.
         for i, first in enumerate(self.segments):
             for j in range(i + 1, len(self.segments)):
-                if self.segments[j]["net"] == first["net"] and (j == i + 1 or (i, j) in self.overlapping):
+                second = self.segments[j]
+                if second["net"] == first["net"] and (j == i + 1 or (i, j) in self.overlapping):
                     continue
-                model.separate(pick(sides(wires[i], wires[j], gap + self.wire), ("wires", i, j)))
+                options = pick(sides(wires[i], wires[j], gap + self.wire), ("wires", i, j))
+                if second["net"] == first["net"] and second["hop"] == first["hop"]:
+                    options.append(at_most(first["turns"][first["piece"]:second["piece"]], 1))
+                model.separate(options)
 
 
 def negate(terms):
@@ -447,8 +558,28 @@ def polyline_bends(points):
     return sum(1 for a, b in zip(steps, steps[1:]) if (a[0] == 0) != (b[0] == 0))
 
 
-def polyline_length(points):
-    return sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(points, points[1:]))
+def metal_length(points):
+    """Length of a route's centre line as drawn: a stretch run more than once counts once."""
+    lines = {}
+    for a, b in zip(points, points[1:]):
+        if a == b:
+            continue
+        if a[0] != b[0] and a[1] != b[1]:
+            raise ValueError(f"segment from {a} to {b} is slanted")
+        key = ("across", a[1]) if a[1] == b[1] else ("along", a[0])
+        axis = 0 if key[0] == "across" else 1
+        lines.setdefault(key, []).append(sorted((a[axis], b[axis])))
+    total = 0
+    for spans in lines.values():
+        spans.sort()
+        low, high = spans[0]
+        for start, end in spans[1:]:
+            if start > high:
+                total += high - low
+                low = start
+            high = max(high, end)
+        total += high - low
+    return total
 
 
 def simplify(points, keep):
@@ -489,11 +620,18 @@ def extract(builder, result):
         bends[net] = int(sum(values[turn] for turn in builder.turns[net]))
         if bends[net] != polyline_bends(chain):
             raise PlacementError(f"{net} has {polyline_bends(chain)} bends drawn but {bends[net]} counted")
-        lengths[net] = polyline_length(chain) * core.grid + bends[net] * core.bend
+        wire = sum(int(values[length]) for segment in builder.segments if segment["net"] == net
+                   for length in segment["len"].values())
+        wire -= sum(int(values[stub]) for stub in builder.stubs.get(net, []))
+        lengths[net] = wire * core.grid + bends[net] * core.bend
     # the wire length in the objective is below one weight, so the bound on bends drops it
     bound = result.mip_dual_bound if result.mip_dual_bound is not None else 0
     least = max(0, math.ceil((bound - (builder.weight - 1)) / builder.weight - 1e-6))
-    return Solution(places, points, hops, bends, lengths, least, core.grid)
+    solution = Solution(places, points, hops, bends, lengths, least, core.grid)
+    if builder.stack:
+        left, bottom, right, top = (int(values[index]) for index in builder.stack)
+        solution.extent = ((right - left) * core.grid, (top - bottom) * core.grid)
+    return solution
 
 
 def solve_pass(core, plan, node_limit, label, log, warned, quiet=False):
@@ -522,6 +660,11 @@ def solve_pass(core, plan, node_limit, label, log, warned, quiet=False):
 
 
 def summary(solution, size, seconds):
+    if solution.extent:
+        note = "optimal" if solution.optimal else "node limit"
+        width, height = solution.extent
+        return (f"{size}, objective groups in {decimal(width)} x {decimal(height)} um ({note}), "
+                f"{sum(solution.bends.values())} bends, wire {decimal(solution.wire)} um, {seconds:.2f} s")
     note = "optimal" if solution.optimal else f"node limit, at least {solution.least_bends}"
     return (f"{size}, objective {sum(solution.bends.values())} bends ({note}), "
             f"wire {decimal(solution.wire)} um, {seconds:.2f} s")
@@ -532,18 +675,34 @@ def refined_plan(core, solution, tau, most):
     segments, points = {}, {}
     for net, hops in solution.hops.items():
         segments[net], points[net] = [], []
-        for hop in hops:
+        for number, hop in enumerate(hops):
             corners = simplify(hop, keep={0, len(hop) - 1})
             count = len(corners) - 1
             guess = list(corners)
-            # The spare stays within pass 1's segment count, so pass 1's bound still holds.
+            # The spare stays within pass 1's segment count, so pass 1's bound still holds. It goes
+            # on the first leg of a hop that keeps its spares at the start, else on the last leg.
             if 1 < count < most:
-                a, b = corners[-2], corners[-1]
-                guess.insert(-1, ((a[0] + b[0]) // 2, (a[1] + b[1]) // 2))
+                at = 1 if number == 0 and len(hops) > 1 else -1
+                a, b = corners[at - 1], corners[at]
+                guess.insert(at, ((a[0] + b[0]) // 2, (a[1] + b[1]) // 2))
                 count += 1
             segments[net].append(count)
             points[net].append(guess)
     return Plan(segments=segments, points=points, places=dict(solution.places), tau=tau)
+
+
+def stacked_plan(core, solution, tau):
+    """An earlier solution's chains as they stand, so that it stays feasible, with its bends and wire as limits.
+
+    Groups without a paired pin lose their window, as nothing but the stack holds them."""
+    carrying = {pin.group for pin in core.pins if pin.net in core.paired_nets()}
+    segments = {net: [len(hop) - 1 for hop in hops] for net, hops in solution.hops.items()}
+    points = {net: [list(hop) for hop in hops] for net, hops in solution.hops.items()}
+    places = {name: place for name, place in solution.places.items() if name in carrying}
+    bends = sum(solution.bends.values())
+    wire = sum(solution.lengths[net] - solution.bends[net] * core.bend for net in core.paired_nets()) / core.grid
+    return Plan(segments=segments, points=points, places=places, tau=tau, bends_at_least=bends,
+                bends_at_most=bends, wire_at_most=int(wire), stacked=True)
 
 
 def fixed_sides(core, solution, wires=False):
@@ -578,9 +737,21 @@ def fixed_sides(core, solution, wires=False):
 
 
 def orientations(solution):
-    """Each segment's axis in an earlier solution, in the order the builder makes them."""
-    return ["across" if a[1] == b[1] else "along"
-            for chain in solution.points.values() for a, b in zip(chain, chain[1:])]
+    """Each segment's axis in an earlier solution, in the order the builder makes them.
+
+    An empty segment takes the axis of the nearest drawn one in its hop, before it if there is one."""
+    result = []
+    for hops in solution.hops.values():
+        for hop in hops:
+            steps = [(b[0] - a[0], b[1] - a[1]) for a, b in zip(hop, hop[1:])]
+            axes = [None if step == (0, 0) else "across" if step[1] == 0 else "along" for step in steps]
+            for index, axis in enumerate(axes):
+                if axis is None:
+                    before = [known for known in axes[:index] if known]
+                    after = [known for known in axes[index:] if known]
+                    axis = before[-1] if before else after[0]
+                result.append(axis)
+    return result
 
 
 def place(core, settings=None, log=None):
@@ -610,7 +781,7 @@ def place(core, settings=None, log=None):
                 placed = solve_pass(core, plan, settings.node_limit, "pass 2 (placed, pass 1's topology)",
                                     log, warned)
             except (Infeasible, NoAnswer):
-                plan = Plan(segments=segments, bends_at_least=lowest)
+                plan = Plan(segments=segments, bends_at_least=lowest, shortest=True)
                 placed = solve_pass(core, plan, settings.node_limit,
                                     f"pass 2 (placed, free, {count} segments a hop)", log, warned)
             break
@@ -637,6 +808,13 @@ def place(core, settings=None, log=None):
     rounds = f"{round_number} round" + ("s" if round_number > 1 else "")
     log(summary(best, solution.size.replace(label, f"pass 3 (refined, {rounds})"), seconds))
 
+    # Bends and wire stay as pass 3 left them, so the groups' box decides only among its ties.
+    plan = stacked_plan(core, best, int(size * settings.refine_window))
+    try:
+        best = solve_pass(core, plan, settings.node_limit, "pass 4 (stacked)", log, warned)
+    except NoAnswer:
+        log("warning: pass 4 found no answer, so the groups stay where pass 3 left them")
+
     for first, second in core.pairs:
         if best.lengths[first] != best.lengths[second]:
             raise PlacementError(f"{first} and {second} came out {decimal(best.lengths[first])} and "
@@ -659,6 +837,46 @@ def routes(core, solution):
             keep.add(index)
         result[net] = simplify(chain, keep)
     return result
+
+
+def length_record(core, text, source="<placement>"):
+    """Reported and drawn length of every paired net in a written placement, as (net, reported, drawn)."""
+    routes, lengths = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        where = f"{source}:{number}"
+        match = re.fullmatch(r"set (place|route|length)\((\w+)\) (\{[^{}]*\}|[^\s{}]+)", line.strip())
+        if not match:
+            raise PlacementError(f"{where}: cannot read '{line}'")
+        kind, name, value = match.groups()
+        try:
+            numbers = [Fraction(word) for word in value.strip("{}").split()]
+        except (ValueError, ZeroDivisionError):
+            raise PlacementError(f"{where}: '{value}' holds something other than numbers") from None
+        if kind == "route":
+            if len(numbers) < 4 or len(numbers) % 2:
+                raise PlacementError(f"{where}: route of {name} needs two or more x y points")
+            routes[name] = list(zip(numbers[0::2], numbers[1::2]))
+        elif kind == "length":
+            if len(numbers) != 1:
+                raise PlacementError(f"{where}: length of {name} is not one number")
+            lengths[name] = numbers[0]
+
+    rows = []
+    for net in core.paired_nets():
+        if net not in routes or net not in lengths:
+            raise PlacementError(f"{source}: no route or no length of {net}")
+        try:
+            wire = metal_length(routes[net])
+        except ValueError as error:
+            raise PlacementError(f"{source}: route of {net}: {error}") from None
+        rows.append((net, lengths[net], wire + polyline_bends(routes[net]) * core.bend))
+    wrong = [f"{net} {decimal(reported)} um against {decimal(drawn)} um"
+             for net, reported, drawn in rows if reported != drawn]
+    if wrong:
+        raise PlacementError(f"{source}: reported length differs from the metal drawn: {', '.join(wrong)}")
+    return rows
 
 
 def write_tcl(core, solution, path, source):
@@ -694,14 +912,23 @@ def main(argv=None):
     except (OSError, LayoutFileError, PlacementError) as error:
         print(f"placer: error: {error}", file=sys.stderr)
         return 1
+    # The lengths are read back from the file as written, so a route that shares metal with itself
+    # cannot pass with the length the program counted.
     try:
         write_tcl(core, solution, args.output, args.groups)
+        rows = length_record(core, Path(args.output).read_text(), args.output)
+    except PlacementError as error:
+        Path(args.output).unlink(missing_ok=True)
+        print(f"placer: error: {error}", file=sys.stderr)
+        return 1
     except OSError as error:
         print(f"placer: error: {error}", file=sys.stderr)
         return 1
+    drawn = {net: length for net, _, length in rows}
     for first, second in core.pairs:
         print(f"{first}/{second}: {decimal(solution.lengths[first])} um, "
-              f"{solution.bends[first]} and {solution.bends[second]} bends")
+              f"{solution.bends[first]} and {solution.bends[second]} bends, "
+              f"drawn {decimal(drawn[first])} and {decimal(drawn[second])} um")
     return 0
 
 

@@ -50,6 +50,19 @@ def wire_box(a, b, width):
     return (min(a[0], b[0]), a[1] - half, max(a[0], b[0]), a[1] + half)
 
 
+def metal(route, grid):
+    """Centre line of a route as drawn, counted in grid steps so that a stretch run twice counts once."""
+    steps = set()
+    for a, b in zip(route, route[1:]):
+        (xa, ya), (xb, yb) = [(int(x / grid), int(y / grid)) for x, y in (a, b)]
+        for k in range(abs(xb - xa) + abs(yb - ya)):
+            sign = 1 if xb + yb > xa + ya else -1
+            here = (xa + sign * k, ya) if ya == yb else (xa, ya + sign * k)
+            there = (here[0] + sign, here[1]) if ya == yb else (here[0], here[1] + sign)
+            steps.add(frozenset((here, there)))
+    return len(steps) * grid
+
+
 def turns(route):
     steps = [(b[0] - a[0], b[1] - a[1]) for a, b in zip(route, route[1:])]
     return sum(1 for a, b in zip(steps, steps[1:]) if (a[0] == 0) != (b[0] == 0))
@@ -105,8 +118,7 @@ def check_layout(core, places, routes, lengths):
                     assert not overlap(grown(box, spacing), grown(group_box, spacing)), f"{net} near {name}"
             wires.append((net, len(wires), box))
         bends[net] = turns(route)
-        wire_length = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(route, route[1:]))
-        assert lengths[net] == wire_length + bends[net] * core.bend
+        assert lengths[net] == metal(route, grid) + bends[net] * core.bend
 
         first = len(wires) - (len(route) - 1)
         exempt[net] = {(first + i, first + j) for i, j in retraced}
@@ -127,9 +139,11 @@ def test_straight_pair_has_no_bends(tmp_path, capsys):
     assert bends == {"a": 0, "b": 0}
     assert lengths["a"] == places["block"][1]
     passes = [line for line in capsys.readouterr().out.splitlines() if line.startswith("pass")]
-    assert len(passes) == 3
-    for line in passes:
+    assert len(passes) == 4
+    for line in passes[:3]:
         assert re.search(r"\d+ variables, \d+ constraints, objective 0 bends .* [\d.]+ s$", line)
+    assert re.search(r"\d+ variables, \d+ constraints, objective groups in [\d.]+ x [\d.]+ um \(optimal\), "
+                     r"0 bends, wire [\d.]+ um, [\d.]+ s$", passes[3])
 
 
 def test_short_net_grows_with_bends(tmp_path):
@@ -148,6 +162,67 @@ def test_pair_length_fixes_placement(tmp_path):
 def test_routes_go_around_block(tmp_path):
     core, places, routes, lengths, bends = run("around", tmp_path)
     assert bends == {"a": 4, "b": 4}
+
+
+def test_groups_without_pins_stack_on_the_block(tmp_path, capsys):
+    core, places, routes, lengths, bends = run("stack", tmp_path)
+    assert bends == {"a": 0, "b": 0}
+    assert lengths == {"a": Fraction(1, 2), "b": Fraction(1, 2)}
+    assert places == {"block": (6, Fraction(1, 2)), "left": (Fraction(13, 2), Fraction(11, 2)),
+                      "right": (Fraction(21, 2), Fraction(11, 2)), "bar": (5, Fraction(17, 2)),
+                      "lid": (7, Fraction(21, 2))}
+    assert re.search(r"^pass 4 \(stacked\): .* objective groups in 10 x 12 um \(optimal\)",
+                     capsys.readouterr().out, re.MULTILINE)
+
+
+def test_straight_split_goes_on_the_long_leg(tmp_path, capsys):
+    core, places, routes, lengths, bends = run("short_leg", tmp_path)
+    assert bends == {"a": 1, "b": 1}
+    assert lengths == {"a": 22, "b": 22}
+    assert routes == {"a": [(0, 9), (20, 9), (20, 10)], "b": [(25, 0), (25, 6), (40, 6)]}
+    out = capsys.readouterr().out
+    assert "pass 1 (blurred, 3 segments a hop)" in out and "4 segments a hop" not in out
+
+
+def test_only_the_last_segment_nears_the_wall(tmp_path):
+    core, places, routes, lengths, bends = run("wall", tmp_path)
+    assert places["wall"] == (7, 0)
+    assert bends == {"a": 0, "r": 1}
+    assert lengths == {"a": 100, "r": 100}
+    assert routes == {"a": [(1, 0), (1, 100)], "r": [(23, 0), (23, 92), (17, 92)]}
+
+
+def test_stub_into_middle_pin_counts_once(tmp_path):
+    core, places, routes, lengths, bends = run("retrace", tmp_path)
+    assert places["wall"] == (40, 0)
+    assert bends == {"a": 2, "b": 0}
+    assert routes["a"] == [(0, 50), (40, 50), (34, 50), (34, 20), (0, 20)]
+    assert lengths == {"a": 108, "b": 108}
+
+
+def test_stub_against_a_longer_partner(tmp_path):
+    # With b at 114 um, two bends would need the drop at x = 40, inside the wall's clearance, so a
+    # takes the next even count, 4 bends. Its reported length must still be the metal drawn.
+    text = (CASES / "placer_retrace.txt").read_text()
+    text = text.replace("outline 100 108", "outline 100 114").replace("b 80 108", "b 80 114")
+    groups = tmp_path / "retrace_114.txt"
+    groups.write_text(text)
+    assert placer.main([str(groups), str(tmp_path / "retrace_114.tcl")]) == 0
+    places, routes, lengths = read_tcl(tmp_path / "retrace_114.tcl")
+    bends = check_layout(layoutfile.read(groups), places, routes, lengths)
+    assert bends == {"a": 4, "b": 0}
+    assert lengths == {"a": 114, "b": 114}
+
+
+def test_negative_bend_shortens_both_routes(tmp_path):
+    text = (CASES / "placer_short_leg.txt").read_text().replace("bend 1", "bend -0.25")
+    groups = tmp_path / "short_leg_negative.txt"
+    groups.write_text(text)
+    assert placer.main([str(groups), str(tmp_path / "short_leg_negative.tcl")]) == 0
+    places, routes, lengths = read_tcl(tmp_path / "short_leg_negative.tcl")
+    bends = check_layout(layoutfile.read(groups), places, routes, lengths)
+    assert bends == {"a": 1, "b": 1}
+    assert lengths == {"a": Fraction(83, 4), "b": Fraction(83, 4)}
 
 
 def test_solve_is_repeatable(tmp_path):
@@ -176,6 +251,56 @@ def test_garbled_file_fails_clearly(tmp_path, capsys):
     assert "placer_garbled.txt:8: 'pin' takes 4 fields, found 3" in capsys.readouterr().err
 
 
+RETRACE = """# generated by kauvet/placer.py from placer_retrace.txt; do not edit
+set place(wall) {40 0}
+set route(a) {0 50 40 50 34 50 34 20 0 20}
+set route(b) {80 0 80 108}
+set length(a) LENGTH
+set length(b) 108
+"""
+
+
+def test_length_record_counts_the_metal_drawn():
+    core = layoutfile.read(CASES / "placer_retrace.txt")
+    rows = placer.length_record(core, RETRACE.replace("LENGTH", "108"))
+    assert rows == [("a", 108, 108), ("b", 108, 108)]
+
+
+def test_length_record_fails_on_a_stub_counted_twice():
+    core = layoutfile.read(CASES / "placer_retrace.txt")
+    with pytest.raises(placer.PlacementError, match="a 114 um against 108 um"):
+        placer.length_record(core, RETRACE.replace("LENGTH", "114"), "retrace.tcl")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("set length(b) 108\n", "", "no route or no length of b"),
+    ("{80 0 80 108}", "{80 0 80}", "route of b needs two or more x y points"),
+    ("{80 0 80 108}", "{80 0 80 1o8}", "holds something other than numbers"),
+    ("{80 0 80 108}", "{80 0 81 108}", "slanted"),
+    ("set route(b) {80 0 80 108}", "set route(b) {80 0 80 108", "cannot read"),
+])
+def test_length_record_fails_on_garbled_placement(old, new, message):
+    core = layoutfile.read(CASES / "placer_retrace.txt")
+    text = RETRACE.replace("LENGTH", "108").replace(old, new)
+    with pytest.raises(placer.PlacementError, match=re.escape(message)):
+        placer.length_record(core, text, "retrace.tcl")
+
+
+def test_placer_stops_when_reported_length_is_not_drawn(tmp_path, capsys, monkeypatch):
+    solve = placer.place
+
+    def miscounted(core, settings=None, log=None):
+        solution = solve(core, settings, log)
+        solution.lengths["a"] += 6
+        return solution
+
+    monkeypatch.setattr(placer, "place", miscounted)
+    output = tmp_path / "retrace.tcl"
+    assert placer.main([str(CASES / "placer_retrace.txt"), str(output)]) == 1
+    assert "a 114 um against 108 um" in capsys.readouterr().err
+    assert not output.exists()
+
+
 HEADER = "outline 20 20\ngrid 0.5\nspacing 0.5\nwidth 0.5\nbend 1\ngroup block 8 4\n"
 PAIR = "pin core a 7 0\npin block a 1 0\npin core b 13 0\npin block b 7 0\npair a b\n"
 
@@ -185,6 +310,7 @@ PAIR = "pin core a 7 0\npin block a 1 0\npin core b 13 0\npin block b 7 0\npair 
     (HEADER + "grid 0.25\n" + PAIR, "second 'grid' record"),
     (HEADER + "gruop other 1 1\n" + PAIR, "unknown record 'gruop'"),
     (HEADER.replace("8 4", "8 four") + PAIR, "'four' is not a number"),
+    (HEADER.replace("spacing 0.5", "spacing -0.5") + PAIR, "'spacing' must be positive"),
     (HEADER + PAIR.replace("block a 1 0", "block a 1 1"), "not on the edge of block"),
     (HEADER + PAIR.replace("block a 1 0", "block a 1.25 0"), "off the grid"),
     (HEADER + PAIR.replace("block a 1 0", "block a 0 0"), "corner"),
@@ -203,7 +329,7 @@ def test_ota1_core(tmp_path, capsys):
     assert sum(bends.values()) == 4
     assert bends["inp"] == bends["inn"] == 0
     out = capsys.readouterr().out
-    assert out.count("optimal") == 3
+    assert out.count("optimal") == 4
 
 
 def test_width_off_grid_is_centred_to_nearest_step(tmp_path, capsys):
