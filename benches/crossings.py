@@ -21,7 +21,7 @@ BENCHES = ("modulator", "offset", "sndr")
 MAIN = {"modulator": "convert_error_mv", "offset": "trimmed_mv", "sndr": "sndr_db"}
 SHOWN = {
     "modulator": ("convert_error_mv", "circuit_error_mv", "late_bit_changes", "startup_clocks", "cal_clocks", "held_code"),
-    "offset": ("held_code", "trimmed_mv", "untrimmed_mv", "trim_half_range_mv"),
+    "offset": ("held_code", "trimmed_mv", "trimmed_signed_mv", "untrimmed_mv", "trim_half_range_mv"),
     "sndr": ("sndr_db", "inband_noise_uvrms", "ota1_gain_db", "ota2_gain_db"),
 }
 

@@ -27,25 +27,31 @@ Rrst rst_s rst_n 50
 * the product's analog top level, with OTA1's gates reached by the servo below
 xa vdd 0 inp inn vrefp vrefn iref clk bitstream cal_done q
 + cal_a ota_reset_a int_reset_a strobe_en_a cal_done_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a
-+ kauvet_analog
++ trim_half_a kauvet_analog
 Cbit bitstream 0 50f
 
 * logic: the product's cal_sar through the bench wrapper, which from tforce on holds cal and
-* the trim word: first the word the search found, then codes 32, 0 and 63
+* the trim word: first the word the search found, then codes 32, 0 and 63, each with the
+* half-LSB unit off as in the held state
 .param t1={tforce+tseg} t2={tforce+2*tseg} t3={tforce+3*tseg}
 Vforce force_a 0 pwl(0 0 {tforce} 0 {tforce+1n} {vdd})
 Vkeep keep_a 0 pwl(0 {vdd} {t1} {vdd} {t1+1n} 0)
 Vcode5 code5_a 0 pwl(0 {vdd} {t2} {vdd} {t2+1n} 0 {t3} 0 {t3+1n} {vdd})
 Vcode4 code4_a 0 pwl(0 0 {t3} 0 {t3+1n} {vdd})
+Vhalf half_a 0 0
 .model offset_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
 .model offset_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1n t_fall=1n)
 .model offset_sar d_cosim simulation="ROOT/build/cal_sar_force.so" delay=500p
-ain [force_a force_a keep_a code5_a code4_a code4_a code4_a code4_a code4_a rst_n q clk]
-+ [force_d hold_cal_d keep_d code5_d code4_d code3_d code2_d code1_d code0_d rst_n_d cmp_d clk_d] offset_in
-asar [force_d hold_cal_d keep_d code5_d code4_d code3_d code2_d code1_d code0_d rst_n_d cmp_d clk_d]
-+ [cal_done_d strobe_en_d int_reset_d ota_reset_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] offset_sar
-aout [cal_done_d strobe_en_d int_reset_d ota_reset_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [cal_done_a strobe_en_a int_reset_a ota_reset_a cal_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a] offset_out
+ain [force_a force_a keep_a half_a code5_a code4_a code4_a code4_a code4_a code4_a rst_n q clk]
++ [force_d hold_cal_d keep_d half_d code5_d code4_d code3_d code2_d code1_d code0_d rst_n_d cmp_d clk_d]
++ offset_in
+asar [force_d hold_cal_d keep_d half_d code5_d code4_d code3_d code2_d code1_d code0_d rst_n_d cmp_d clk_d]
++ [cal_done_d strobe_en_d int_reset_d ota_reset_d cal_d trim_half_d
++ trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] offset_sar
+aout [cal_done_d strobe_en_d int_reset_d ota_reset_d cal_d trim_half_d
++ trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
++ [cal_done_a strobe_en_a int_reset_a ota_reset_a cal_a trim_half_a
++ trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a] offset_out
 Cdone cal_done 0 50f
 
 * nulling servo, a bench instrument: from tforce it integrates OTA1's output and drives opposite

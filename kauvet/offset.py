@@ -34,6 +34,7 @@ def segment_offsets_mv(time, servo):
 def figures(offsets):
     return {
         "trimmed_mv": abs(offsets["held"]),
+        "trimmed_signed_mv": offsets["held"],
         "untrimmed_mv": offsets["mid"],
         "trim_half_range_mv": abs(offsets["high"] - offsets["low"]) / 2,
     }

@@ -4,13 +4,16 @@
 // loop, 1 strobe). A comparator result of 1 means the code is too high, so the trial bit is
 // cleared. int_reset holds both integrators through the wait, is released for the search (it
 // shorts OTA1's outputs), and returns for two clocks with the loop closed before cal_done holds
-// the word until the next reset.
+// the word until the next reset. trim_half keeps one half-LSB unit of the DAC on through the
+// search and drops it with cal, so the held word sits half an LSB above the word last tested and
+// the residual is centred on zero rather than up to one LSB on one side.
 
 module cal_sar (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
   output logic [5:0] trim,
+  output logic       trim_half,
   output logic       cal,
   output logic       ota_reset,
   output logic       int_reset,
@@ -48,6 +51,7 @@ module cal_sar (
   end
 
   assign running = sync[1];
+  assign trim_half = cal;
 
   // Sequencer and SAR register
   // The synchroniser uses the first two start-up clocks, so count starts at 2 and

@@ -21,6 +21,7 @@ def test_offsets_per_code():
     assert found["mid"] == pytest.approx(-1.5)
     figures = offset.figures(found)
     assert figures["trimmed_mv"] == pytest.approx(0.2)
+    assert figures["trimmed_signed_mv"] == pytest.approx(0.2)
     assert figures["untrimmed_mv"] == pytest.approx(-1.5)
     assert figures["trim_half_range_mv"] == pytest.approx(7.5)
 
@@ -29,6 +30,7 @@ def test_trimmed_is_a_magnitude_and_range_order_free():
     time, servo = servo_trace([-0.3, 1.0, 7.0, -8.0])
     figures = offset.figures(offset.segment_offsets_mv(time, servo))
     assert figures["trimmed_mv"] == pytest.approx(0.3)
+    assert figures["trimmed_signed_mv"] == pytest.approx(-0.3)
     assert figures["trim_half_range_mv"] == pytest.approx(7.5)
 
 

@@ -14,6 +14,7 @@ module tb_cal_sar;
   logic       rst_n;
   logic       cmp = 1'b0;
   logic [5:0] trim;
+  logic       trim_half;
   logic       cal;
   logic       ota_reset;
   logic       int_reset;
@@ -23,13 +24,15 @@ module tb_cal_sar;
   logic        force_en = 1'b0;
   logic        force_cal = 1'b0;
   logic        keep_word = 1'b0;
+  logic        force_half = 1'b0;
   logic [5:0]  force_code = 6'd0;
-  logic [10:0] cosim_out;
-  logic [10:0] force_out;
+  logic [11:0] cosim_out;
+  logic [11:0] force_out;
 
   real offset = 0.0;
   int  expected = 32;
   int  failures = 0;
+  int  off_centre = 0;
   int  reported = 0;
   int  seed = 7;
 
@@ -38,6 +41,7 @@ module tb_cal_sar;
     .rst_n     (rst_n),
     .cmp       (cmp),
     .trim      (trim),
+    .trim_half (trim_half),
     .cal       (cal),
     .ota_reset (ota_reset),
     .int_reset (int_reset),
@@ -51,7 +55,7 @@ module tb_cal_sar;
   );
 
   cal_sar_force forced (
-    .din  ({force_en, force_cal, keep_word, force_code, rst_n, cmp, clk}),
+    .din  ({force_en, force_cal, keep_word, force_half, force_code, rst_n, cmp, clk}),
     .dout (force_out)
   );
 
@@ -59,20 +63,26 @@ module tb_cal_sar;
 
   // OTA1 and comparator model
   // The offset is in trim LSBs and a positive value pushes OTA1's output positive, as a
-  // higher code does. cmp is random whenever no calibration strobe happens, so any sample
-  // taken outside the decision clock shows up as a wrong code.
+  // higher code does. The half-LSB unit on foldp lowers it by half an LSB. cmp is random
+  // whenever no calibration strobe happens, so any sample taken outside the decision clock
+  // shows up as a wrong code.
+  function automatic real residual(input logic [5:0] code, input logic half);
+    return offset + real'(code) - 32.0 - (half ? 0.5 : 0.0);
+  endfunction
+
   always @(negedge clk) begin
     #100;
     if (cal && strobe_en)
-      cmp = (offset + real'(trim) - 32.0) > 0.0;
+      cmp = residual(trim, trim_half) > 0.0;
     else
       cmp = $random(seed);
   end
 
-  // SAR result expected from the model: the highest code whose residual is not positive
+  // SAR result expected from the model: the highest code whose residual, half unit on, is not
+  // positive
   function automatic int ideal_code(input real value);
     real code;
-    code = $floor(32.0 - value);
+    code = $floor(32.5 - value);
     if (code < 0.0)
       return 0;
     if (code > 63.0)
@@ -80,8 +90,8 @@ module tb_cal_sar;
     return int'(code);
   endfunction
 
-  task automatic fail(input string what, input int edge_index, input logic [10:0] got,
-                      input logic [10:0] want);
+  task automatic fail(input string what, input int edge_index, input logic [11:0] got,
+                      input logic [11:0] want);
     failures++;
     if (reported < 20) begin
       reported++;
@@ -130,6 +140,7 @@ module tb_cal_sar;
     if (trim !== want_trim)
       fail("trim", edge_index, trim, want_trim);
     expect_bit("cal", edge_index, cal, want_cal);
+    expect_bit("trim_half", edge_index, trim_half, want_cal);
     expect_bit("ota_reset", edge_index, ota_reset, want_ota_reset);
     expect_bit("int_reset", edge_index, int_reset, want_int_reset);
     expect_bit("strobe_en", edge_index, strobe_en, want_strobe);
@@ -138,12 +149,13 @@ module tb_cal_sar;
   endtask
 
   task automatic check_wrappers(input int edge_index);
-    logic [10:0] word;
-    word = {cal_done, strobe_en, int_reset, ota_reset, cal, trim};
+    logic [11:0] word;
+    word = {cal_done, strobe_en, int_reset, ota_reset, cal, trim_half, trim};
     if (cosim_out !== word)
       fail("cal_sar_cosim dout", edge_index, cosim_out, word);
     if (force_en) begin
-      word = {!force_cal, !force_cal, 1'b0, 1'b0, force_cal, keep_word ? trim : force_code};
+      word = {!force_cal, !force_cal, 1'b0, 1'b0, force_cal, force_half,
+              keep_word ? trim : force_code};
       if (force_out !== word)
         fail("cal_sar_force forced dout", edge_index, force_out, word);
     end else if (force_out !== cosim_out) begin
@@ -176,8 +188,8 @@ module tb_cal_sar;
   endtask
 
   task automatic expect_forced(input string name, input logic int_reset_want, input logic done_want);
-    logic [10:0] word;
-    word = {done_want, 1'b1, int_reset_want, 1'b0, 1'b0, force_code};
+    logic [11:0] word;
+    word = {done_want, 1'b1, int_reset_want, 1'b0, 1'b0, force_half, force_code};
     if (force_out !== word)
       fail(name, -3, force_out, word);
   endtask
@@ -202,8 +214,14 @@ module tb_cal_sar;
     previous = failures;
     apply_reset(3);
     calibrate(value, DONE_EDGE + HOLD_CLOCKS);
-    $display("offset %6.2f LSB  code %2d  expected %2d  %s", value, trim, expected,
-             failures == previous ? "pass" : "FAIL");
+
+    // held residual within half an LSB wherever the range reaches
+    if (trim > 0 && trim < 63 && (residual(trim, trim_half) > 0.5 || residual(trim, trim_half) < -0.5)) begin
+      off_centre++;
+      fail("held residual", DONE_EDGE + HOLD_CLOCKS, trim, trim);
+    end
+    $display("offset %6.2f LSB  code %2d  expected %2d  held residual %5.2f LSB  %s", value, trim,
+             expected, residual(trim, trim_half), failures == previous ? "pass" : "FAIL");
   endtask
 
   // rst_n falls from X so the reset flops see an edge at power-up
@@ -251,6 +269,9 @@ module tb_cal_sar;
     #10 check_wrappers(-2);
     force_cal = 1'b1;
     #10 check_wrappers(-2);
+    force_half = 1'b1;
+    #10 check_wrappers(-2);
+    force_half = 1'b0;
     force_code = 6'd3;
     #10 check_wrappers(-2);
     keep_word = 1'b1;
@@ -268,6 +289,7 @@ module tb_cal_sar;
     apply_forced_reset();
     force_en = 1'b0;
 
+    $display("off_centre = %0d", off_centre);
     $display("failures = %0d", failures);
     $finish(0);
   end

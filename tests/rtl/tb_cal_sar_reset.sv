@@ -9,17 +9,19 @@ module tb_cal_sar_reset;
   logic       rst_n;
   logic       cmp;
   logic [5:0] trim;
+  logic       trim_half;
   logic       cal;
   logic       ota_reset;
   logic       int_reset;
   logic       strobe_en;
   logic       cal_done;
 
-  logic [10:0] cosim_out;
-  logic [10:0] force_out;
+  logic [11:0] cosim_out;
+  logic [11:0] force_out;
   logic        force_en;
   logic        force_cal;
   logic        keep_word;
+  logic        force_half;
   logic [5:0]  force_code;
 
   int unknown_outputs = 0;
@@ -31,6 +33,7 @@ module tb_cal_sar_reset;
     .rst_n     (rst_n),
     .cmp       (cmp),
     .trim      (trim),
+    .trim_half (trim_half),
     .cal       (cal),
     .ota_reset (ota_reset),
     .int_reset (int_reset),
@@ -44,16 +47,16 @@ module tb_cal_sar_reset;
   );
 
   cal_sar_force forced (
-    .din  ({force_en, force_cal, keep_word, force_code, rst_n, cmp, clk}),
+    .din  ({force_en, force_cal, keep_word, force_half, force_code, rst_n, cmp, clk}),
     .dout (force_out)
   );
 
   // Count every unknown output bit
   task automatic check(input string where);
-    logic [10:0] word;
-    word = {cal_done, strobe_en, int_reset, ota_reset, cal, trim};
+    logic [11:0] word;
+    word = {cal_done, strobe_en, int_reset, ota_reset, cal, trim_half, trim};
     checks++;
-    for (int index = 0; index < 11; index++) begin
+    for (int index = 0; index < 12; index++) begin
       if ($isunknown(word[index]) || $isunknown(cosim_out[index])
           || $isunknown(force_out[index])) begin
         unknown_outputs++;
@@ -70,6 +73,7 @@ module tb_cal_sar_reset;
       cmp = cmp_mode == 0 ? 1'bx : 1'($random(seed));
       force_cal = 1'($random(seed));
       keep_word = 1'($random(seed));
+      force_half = 1'($random(seed));
       force_code = 6'($random(seed));
       #1 check(where);
       #(HALF_PERIOD - 1) clk = 1'b0;
@@ -85,6 +89,7 @@ module tb_cal_sar_reset;
     force_en = 1'b0;
     force_cal = 1'b0;
     keep_word = 1'b0;
+    force_half = 1'b0;
     force_code = 6'd0;
     #10 rst_n = 1'b0;
     #1 check("reset, clk unknown");
