@@ -69,16 +69,27 @@ XMs2dbn s2db f2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMs2dp s2d s2db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 150 fF load
 XMs2dn s2d s2db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 150 fF load
 
-* comparator strobe, from s1 falling until clk rises
-* The stack has s1 next to the output and strobe_en next to vdd. Charge stored between the
+* comparator strobe, a pulse from the falling clock edge until phase 2 starts
+* The pulse is keyed to clkd and not to s1, because cal holds s1 low through the whole search,
+* and it ends when the free-running phi2 rises, so the StrongARM is in precharge before either
+* integrator moves. The SR latch alone holds the bit through phase 2.
+
+* phi2 is squared again before it ends the pulse. A slow strobe fall leaves the StrongARM's tail
+* on while its precharge devices open, and the losing side then pulls the winner over.
+XMstopbp stopb phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; light load on phi2
+XMstopbn stopb phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; light load on phi2
+XMstopp stop stopb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sharp edge into the stack
+XMstopn stop stopb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sharp edge into the stack
+
+* The stack has stop next to the output and strobe_en next to vdd. Charge stored between the
 * devices then cannot reach strobe when strobe_en rises.
 XMenbp enb strobe_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMenbn enb strobe_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 XMstbp1 stb1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three in series, comparator clock load
 XMstbp2 stb2 clkd stb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three in series, comparator clock load
-XMstbp3 strobe s1 stb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three in series, comparator clock load
+XMstbp3 strobe stop stb2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three in series, comparator clock load
 XMstbn1 strobe clkd vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; resets the comparator quickly
-XMstbn2 strobe s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+XMstbn2 strobe stop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; ends the pulse in well under a nanosecond
 XMstbn3 strobe enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 
 * DAC phases, s2d gated by the decision

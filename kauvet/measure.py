@@ -139,3 +139,28 @@ def servo_offset_mv(time, nulling_input, start, stop):
     if np.count_nonzero(keep) < 2:
         raise MeasureError("the servo window holds too few points")
     return float(-np.mean(nulling_input[keep]) * 1e3)
+
+
+def pulses(time, values, level):
+    """Start and end of every pulse above level, as two arrays (linear interpolation).
+
+    A waveform that starts or ends above the level has an open pulse there, which is left out.
+    """
+    time = _finite("time", time)
+    values = _finite("values", values)
+    if time.shape != values.shape:
+        raise MeasureError("time and values differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    above = values > level
+
+    def crossing(i):
+        t0, t1, v0, v1 = time[i], time[i + 1], values[i], values[i + 1]
+        return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+    starts = [crossing(i) for i in np.nonzero(~above[:-1] & above[1:])[0]]
+    ends = [crossing(i) for i in np.nonzero(above[:-1] & ~above[1:])[0]]
+    if ends and starts and ends[0] < starts[0]:
+        ends = ends[1:]
+    starts = starts[:len(ends)]
+    return np.array(starts), np.array(ends)
