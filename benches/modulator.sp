@@ -45,7 +45,6 @@ meas tran supply_current avg i(vsupply) from=416.25u to=1353.75u
 meas tran supply_voltage avg v(vdd) from=416.25u to=1353.75u
 let power = -supply_current*supply_voltage*1e6
 echo "power_uw = $&power"
-linearize v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn) v(xk.xa.out1p) v(xk.xa.out1n) v(xk.xa.out2p) v(xk.xa.out2n) v(xk.xa.vcmo) v(xk.xa.trim5) v(xk.xa.trim4) v(xk.xa.trim3) v(xk.xa.trim2) v(xk.xa.trim1) v(xk.xa.trim0)
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.dat v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn) v(xk.xa.out1p) v(xk.xa.out1n) v(xk.xa.out2p) v(xk.xa.out2n) v(xk.xa.vcmo) v(xk.xa.trim5) v(xk.xa.trim4) v(xk.xa.trim3) v(xk.xa.trim2) v(xk.xa.trim1) v(xk.xa.trim0)

@@ -3,14 +3,16 @@ import os
 import sys
 
 from kauvet import modulator
-from kauvet.spice import read_table
+from kauvet.measure import MeasureError
 
 TCLK = 3.90625e-6
 VIN = 0.4
 
 path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "modulator.dat")
-table = read_table(path)
-table["time"] = table.pop(next(iter(table)))
+try:
+    table = modulator.read(path)
+except MeasureError as error:
+    sys.exit(f"modulator: {error}")
 found, failed = modulator.figures(table, TCLK, VIN)
 for name, number in found.items():
     print(f"{name} = {number:.6g}")

@@ -1,4 +1,5 @@
-"""SNDR bench: block simulations at the corner, then the model with a -3 dBFS sine."""
+"""SNDR bench: calibration on transistors, block simulations at the held word, then the model with
+a -3 dBFS sine."""
 import json
 import os
 import sys
@@ -6,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from kauvet import blocks, model, spectrum
+from kauvet import blocks, model, modulator, spectrum
 from kauvet.measure import MeasureError
+from kauvet.spice import run_deck
 
-CODE = 31
+CALIBRATION_CLOCKS = 86
 COUNT = 2 ** 19
 SETTLE = 1024
 LEVEL_DBFS = -3.0
@@ -18,9 +20,22 @@ SEED = 11
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 temperature = float(os.environ["SIGNOFF_TEMP"])
+header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+# the word that calibration holds at this corner, from the modulator deck cut after cal_done
+run = run_deck(folder, "calibration", modulator.deck(Path.cwd(), header, netlist, 0.0, CALIBRATION_CLOCKS))
+if run.returncode != 0 or not (folder / "modulator.dat").exists():
+    sys.exit(f"sndr: ngspice failed, see {folder / 'calibration.log'}")
 try:
-    figures = blocks.simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path.cwd(),
-                              float(os.environ["SIGNOFF_VDD"]), CODE)
+    table = modulator.read(folder / "modulator.dat")
+    modulator.calibration_done(table)
+    code = modulator.held_code(table)
+except MeasureError as error:
+    sys.exit(f"sndr: {error}")
+print(f"held_code = {code}")
+
+try:
+    figures = blocks.simulate(folder, header, netlist, Path.cwd(), float(os.environ["SIGNOFF_VDD"]), code)
     params = model.Parameters.from_blocks(figures, temperature)
 except (blocks.BlockError, model.ModelError) as error:
     sys.exit(f"sndr: {error}")

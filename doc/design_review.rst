@@ -191,3 +191,91 @@ reviewed from its netlists, benches, documents and the waveforms of a clean-clon
      - The tail is 100/2 instead of 200/4, at the same density, so its gate is a quarter
        and the CMFB holds the common mode through the reset.
      - ``startup`` at every corner.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's part for decisions that hold, the centred trim, the chopped mode, more drawn blocks
+and the run time was reviewed against the built circuits and the logic, by hand calculation.
+The drawn core, the placer and the model were reviewed from a clean-clone CI run, with the
+placer run on small cases with known optima and the model run with ideal parameters against
+an independent ideal loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - A strobe pulse keyed to ``s1`` falling never fires in calibration, because ``cal``
+       holds ``s1`` low through the whole search. No decision is taken and the word ends
+       at 0 or 63, about 7.5 mV off.
+     - serious
+     - The strobe is a pulse from the falling edge of ``clkd``, gated by ``strobe_en``,
+       that ends when a squared copy of ``phi2`` rises (6.6 to 28.7 ns over the corners,
+       not the 150 ns first planned, because phase 2 starts 12 ns after the edge). The
+       StrongARM ends its own evaluation a nanosecond after it decides, and the SR latch
+       alone holds the bit. Every bench integrates at reltol=3e-4, because at 1e-3 the SR
+       latch in hold swapped within one time step (``doc/failures/latch-hold-integration.md``).
+     - ``clockgen`` bench at every corner (rows ``strobe_search``, ``strobe_converting``,
+       ``strobe_decisions``, ``strobe_width``, ``strobe_overlap``); ``offset_trimmed``;
+       ``late_bit_changes`` of the ``modulator`` bench, now from the end of the strobe, and
+       the crossings.
+   * - R25
+     - A constant half-LSB offset of the DAC does not centre the residual, because the
+       search and the held word see the same constant. The residual stays within one LSB
+       on one side, and with no mismatch the first decision meets a tie.
+     - moderate
+     - One unit of the DAC (half an LSB) sits on ``foldp`` while the search runs and is
+       switched off by ``trim_half`` when the word is held, so the held word is half an
+       LSB above the word the search tested.
+     - ``logic_bench`` (held residual within half an LSB for every test offset);
+       ``offset_trimmed`` and the signed trimmed offsets of the 16 mismatch samples in the
+       run record.
+   * - R26
+     - At 3.4 s of CPU a clock under CI's load, the benches need about 390 CPU-minutes,
+       and the chopped runs would bring about 470, so CI cannot reach 30 minutes.
+     - moderate
+     - KLU for every transient, and benches that force a word calibrate in their own run.
+       A looser trtol (``xtrtol``) was measured and not kept, because it multiplied the
+       latch flips of R22.
+     - The time lever table and the bench times in the run record; the CI wall time.
+   * - R27
+     - The placer's row that puts a hop's bends before its straight splits drops feasible
+       routes, because only a hop's last segment is exempt from the clearance to its end
+       group. A pair that needs one bend each got three, and a one-bend pair beside a wall
+       was reported infeasible.
+     - moderate
+     - The row is replaced by a sound ordering: a spare segment may be empty and collapses
+       onto its end pin (or its start pin when the hop ends at a middle pin), and only then
+       come the bends.
+     - Both cases as placer tests with their optimum (``placer_short_leg``,
+       ``placer_wall``).
+   * - R28
+     - A route that doubles back over a middle pin's stub counts the stub twice, so the
+       reported length is longer than the metal drawn (outp 32.05 against 27.8 um in the
+       core). Mirrored partners hid it.
+     - moderate
+     - The length counts metal as drawn. The placer reads its written routes back and stops
+       if a reported length differs from the metal drawn plus bends.
+     - The case as a placer test; ``make layout`` prints both lengths of each pair.
+   * - R29
+     - The bend length is zero by construction: a straight and an L-shaped met2 wire of
+       the same centre line have the same area and perimeter.
+     - minor
+     - The bend is measured as an L beside a parallel met2 neighbour at minimum spacing,
+       against a straight beside a straight. It is -0.066 um, the mean of +0.24 um with the
+       neighbour outside the corner and -0.37 um with it inside.
+     - ``make bend`` and ``layout/bend.txt``.
+   * - R30
+     - The model accepts a NaN input, a NaN temperature, an all-zero noise density and a
+       negative density point without an error, and ``Integrator.leak()`` is off by
+       Cs2/(Cs2 + Cd2) with a DAC capacitor.
+     - moderate
+     - Each bad input is rejected with an error that names it, and ``leak()`` comes from
+       the same charge balance as ``step()``.
+     - ``tests/test_model.py``.

@@ -1,7 +1,9 @@
 """Figures of the whole-modulator transient: conversion, calibration, start-up, swing."""
+from pathlib import Path
+
 import numpy as np
 
-from kauvet import measure, split
+from kauvet import measure, spice, split
 from kauvet.measure import MeasureError
 
 BAND_V = 0.05
@@ -66,10 +68,12 @@ def convert_error_mv(table, tclk, vin, cycles=256):
 
 
 def late_bit_changes(table, tclk):
-    """Conversion cycles whose bit changes between its phase 2 and the end of the next phase 1.
+    """Conversion cycles whose bit changes between the end of its strobe and the end of the next
+    phase 1.
 
-    The latch must hold a decision until the next strobe, so any change inside that span is a
-    fault, of the circuit or of the integration.
+    The strobe ends when phase 2 starts, within 30 ns of the falling edge at every corner, and
+    the SR latch must hold the decision from then until the next strobe, so any change inside
+    that span is a fault, of the circuit or of the integration.
     """
     vdd = _column(table, "v(vdd)")[-1]
     time = table["time"]
@@ -78,7 +82,7 @@ def late_bit_changes(table, tclk):
     if edges.size < 2:
         raise MeasureError("fewer than two clocks after calibration")
     changes = 0
-    for start, stop in zip(edges[:-1] + tclk / 4, edges[1:] - tclk / 20):
+    for start, stop in zip(edges[:-1] + tclk / 40, edges[1:] - tclk / 20):
         held = level[(time >= start) & (time <= stop)]
         if held.size < 2:
             raise MeasureError("the waveform is too coarse to follow the bit through a cycle")
@@ -163,3 +167,32 @@ def figures(table, tclk, vin):
     except (MeasureError, ValueError, IndexError) as error:
         failed["circuit_error_mv"] = str(error)
     return found, failed
+
+
+def deck(root, header, netlist, vin, clocks=None):
+    """The modulator bench's own deck for a command bench: the corner's header and cells, the
+    input at vin and, if given, a run cut to that many clocks after the supply ramp.
+    """
+    text = (Path(root) / "benches" / "modulator.sp").read_text()
+    title, body = text.split("\n", 1)
+    for setting in ("vin=0.4", "344*tclk"):
+        if setting not in body:
+            raise ValueError(f"the modulator deck no longer sets {setting}")
+    body = body.replace("vin=0.4", f"vin={vin:.6g}")
+    if clocks is not None:
+        body = body.replace("344*tclk", f"{int(clocks)}*tclk")
+    return "\n".join([title, f".include {header}", f".include {netlist}", spice.inline_root(body, root)])
+
+
+def read(path):
+    """The modulator deck's waveform, with time as "time" and repeated instants dropped.
+
+    ngspice writes a time point twice at some breakpoints; the later of the two is kept.
+    """
+    table = spice.read_table(path)
+    table["time"] = table.pop(next(iter(table)))
+    steps = np.diff(table["time"])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    keep = np.append(steps > 0, True)
+    return {name: column[keep] for name, column in table.items()}

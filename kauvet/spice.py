@@ -72,3 +72,23 @@ def run_deck(folder, name, text):
     run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     return run
+
+
+def inline_root(text, root):
+    """A deck with every `.include $ROOT/...` replaced by the file's text and $ROOT set to root.
+
+    Files read by a netlist at run time, such as a d_cosim library, name $ROOT too, and ngspice
+    does not expand it, so included files are inlined with the same substitution.
+    """
+    root = Path(root)
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            path = root / words[1][len("$ROOT/"):]
+            if not path.is_file():
+                raise FileNotFoundError(f"included file {path} is missing")
+            lines.append(inline_root(path.read_text(), root))
+        else:
+            lines.append(line.replace("$ROOT/", f"{root}/"))
+    return "\n".join(lines)

@@ -90,6 +90,13 @@ def test_late_bit_changes():
     table["v(bitstream)"] = bits
     assert modulator.late_bit_changes(table, TCLK) == 2
 
+    # a flip early in phase 2, after the strobe has ended, counts too
+    for edge in edges[[20]]:
+        flipped = (time > edge + 0.05 * TCLK) & (time < edge + TCLK)
+        bits[flipped] = VDD - bits[flipped]
+    table["v(bitstream)"] = bits
+    assert modulator.late_bit_changes(table, TCLK) == 3
+
 
 def test_error_split_on_an_ideal_loop():
     # first-order loop with a1 = b1 = 0.25 in place of the OTA outputs, bit as 0/1
@@ -116,3 +123,38 @@ def test_error_split_on_an_ideal_loop():
     assert parts["circuit_error_mv"] == pytest.approx(0, abs=1e-6)
     assert parts["dac_share_error_pct"] == pytest.approx(0, abs=1e-6)
     assert parts["error_mv"] == pytest.approx(parts["end_state_mv"], abs=1e-9)
+
+
+def test_deck_sets_the_input_and_the_length(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "top.spice").write_text("* top\n")
+    (tmp_path / "benches" / "modulator.sp").write_text(
+        "title\n.include $ROOT/circuits/top.spice\n.param vin=0.4\n.param tstop={tramp+344*tclk}\n")
+    text = modulator.deck(tmp_path, "/h.spice", "/n.spice", -0.4, clocks=86)
+    lines = text.splitlines()
+    assert lines[:3] == ["title", ".include /h.spice", ".include /n.spice"]
+    assert ".param vin=-0.4" in lines and ".param tstop={tramp+86*tclk}" in lines
+    assert "* top" in lines
+    assert ".param tstop={tramp+344*tclk}" in modulator.deck(tmp_path, "/h", "/n", 0.0).splitlines()
+
+
+def test_deck_fails_when_the_bench_changed(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "modulator.sp").write_text("title\n.param vin=0.3\n")
+    with pytest.raises(ValueError):
+        modulator.deck(tmp_path, "/h", "/n", 0.0)
+
+
+def test_read_drops_repeated_instants(tmp_path):
+    path = tmp_path / "modulator.dat"
+    path.write_text("time v(a)\n0 1\n1 2\n1 3\n2 4\n")
+    table = modulator.read(path)
+    assert list(table["time"]) == [0, 1, 2]
+    assert list(table["v(a)"]) == [1, 3, 4]
+    path.write_text("time v(a)\n0 1\n2 2\n1 3\n")
+    with pytest.raises(MeasureError):
+        modulator.read(path)
+    path.write_text("time v(a)\n0 1\n2\n")
+    with pytest.raises(ValueError):
+        modulator.read(path)

@@ -34,3 +34,18 @@ def test_run_deck_reports_a_broken_deck(tmp_path):
     run = spice.run_deck(tmp_path, "broken", deck)
     assert run.returncode != 0
     assert "error" in (tmp_path / "broken.log").read_text().lower()
+
+
+def test_inline_root_replaces_includes_and_paths(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "top.spice").write_text('.model m d_cosim simulation="$ROOT/build/a.so"\n')
+    deck = "title\n.include $ROOT/circuits/top.spice\n.include /elsewhere/x.spice\n"
+    text = spice.inline_root(deck, tmp_path)
+    assert f'simulation="{tmp_path}/build/a.so"' in text
+    assert ".include $ROOT" not in text
+    assert ".include /elsewhere/x.spice" in text
+
+
+def test_inline_root_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.inline_root(".include $ROOT/circuits/none.spice\n", tmp_path)

@@ -22,9 +22,11 @@ then converts with the trim word held.
 ## Operation
 
 While converting, both integrators sample in phase 1 (clk high) and integrate in phase 2. The
-comparator decides at the falling clock edge, on the second integrator's output, and its SR
-latch holds the bit until the next decision, so the bit is valid from about 20 ns after a
-falling edge up to the next falling edge. The rising clock edge, in the middle of that window,
+comparator decides at the falling clock edge, on the second integrator's output. Its strobe
+lasts from the falling edge until phase 2 starts (6.6 to 28.7 ns over the corners), the
+StrongARM precharges itself about a nanosecond after its decision, and the SR latch alone holds
+the bit until the next decision, so the bit is valid from about 20 ns after a falling edge up
+to the next falling edge. The rising clock edge, in the middle of that window,
 is the place to sample it. A high bit means that the input was above the running estimate,
 and the bitstream mean on a +1/-1 scale is Vin/VREF: +0.4 V gives 0.444. The loop starts from
 reset when cal_done rises, and a 256-clock mean from there is within one bit (7 mV) of the
@@ -34,7 +36,10 @@ At power-up the logic waits 32 clocks after rst_n rises for the bias and both co
 loops. It then shorts OTA1's inputs to VCMI, opens its feedback capacitor at the summing node,
 routes its outputs to the comparator, and holds every input, DAC and sampling switch of both
 integrators open. Six decisions of seven clocks each (two with the outputs shorted, four of
-open-loop amplification, one strobe) set the 6-bit offset-binary trim word, MSB first. Two more
+open-loop amplification, one strobe) set the 6-bit offset-binary trim word, MSB first. One
+unit of the trim DAC, half an LSB, sits on foldp while the search runs and is switched off with
+cal, so the held word lies half an LSB above the word the search last tested and the residual
+is centred on zero, within half an LSB plus the DAC's step error. Two more
 clocks reset both integrators with the loop closed, and cal_done rises 76 clocks after reset
 release. The bitstream before cal_done carries the calibration's decisions and is not a
 conversion.
@@ -48,10 +53,10 @@ and the word climbs back to 31.
 | Block | Contents |
 |---|---|
 | bias | cascode mirror of iref, VCMO = vdd/2 from a res_high_po divider |
-| ota1 | folded cascode, PMOS input, switched-capacitor CMFB, 6-bit trim DAC at the folding nodes |
+| ota1 | folded cascode, PMOS input, switched-capacitor CMFB, 6-bit trim DAC and a half-LSB unit at the folding nodes |
 | ota2 | quarter-current copy of OTA1 without trim |
 | integrator1, integrator2 | Cs1 = 4 pF, Cf1 = 16 pF; Cs2 = 0.5 pF, Cd2 = 0.25 pF, Cf2 = 1 pF (per side, cap_mim_m3_1) |
-| comparator | StrongARM with SR latch, strobed at the falling clock edge |
+| comparator | StrongARM with SR latch, strobed at the falling clock edge, self-timed precharge |
 | clockgen | non-overlapping and delayed phases, DAC gating, strobe |
 | calmux | routes OTA1 (calibration) or OTA2 (conversion) to the comparator |
 | cal_sar | start-up sequence and SAR search (SystemVerilog, 93 cells on sky130hd) |
@@ -88,10 +93,10 @@ differential, its slew rate is 4.3 V/us and its settling time constant 39 ns.
 
 The sndr bench runs the model with noise for 2^19 clocks with a -3 dBFS sine at 61 bins (59.6
 Hz) and a Hann window, and counts bins 2 to 256 (0.98 to 250 Hz) with the signal's three bins
-as signal. The model_agreement bench runs the whole modulator on transistors from reset with
-the word forced to 31 (the word that calibration holds at every corner), and the model,
-without noise since the transistors are silent in transient, from the same reset over the same
-256 clocks.
+as signal. The model_agreement bench runs the modulator bench's own deck on transistors at its
+input, calibration included, then the block simulations at the word that calibration held, and
+the model, without noise since the transistors are silent in transient, from the same reset
+over the same 256 clocks.
 
 ![output spectrum, model at the worst corner](spectrum.png)
 
@@ -150,24 +155,20 @@ offset bench's runs in C6.
 - The conversion error of a 256-cycle window carries an end-state term of up to about 6 mV of
   either sign, set by where integrator 1 stands when the window closes. The circuit's own part,
   from the fit of integrator 1's steps, is under 0.3 mV at every corner.
-- With no mismatch the untrimmed offset is within 0.03 mV of zero, and the first decision of
-  the search meets a residual that the comparator can take either way. A binary search does
-  not recover a wrong first bit, so the calibration holds code 31 where code 32 is nearest, and
-  the trimmed offset is one LSB, 0.26 to 0.32 mV, inside the 0.5 mV limit.
 - The first decision after the integrators' reset sees almost nothing on the second
   integrator, so its sign is set by residual charge that the model does not carry. The model's
   and the transistors' bitstreams agree for 0 to 88 clocks and then differ bit by bit, and their
   256-cycle means differ by one bit (0.98% of full scale) at most.
 - In the comparator's block simulation, at ngspice's default reltol of 1e-3, the threshold read
   0.49 mV, 1.46 mV and beyond -8 mV in three tries of the bench, against under a microvolt at
-  1e-5, which that block simulation now uses. The transient benches of the whole modulator run at 1e-3 with gear, so their decisions
-  near the threshold carry that numerical offset. The loop shapes a comparator offset like
+  1e-5, which that block simulation now uses. The transient benches run at 3e-4 with gear, so
+  their decisions near the threshold carry a smaller numerical offset of the same kind. The loop shapes a comparator offset like
   quantization noise.
 - At ss_cold the NMOS switches that take Cs2's input plates to VCMO reach about 130 kohm, so
   integrator 2 settles with a 104 ns time constant against 49 ns at tt. That is still 18 time
   constants in phase 2.
-- The input pair's end dummies are drawn again, but the tighter integration that the latch flip
-  under gear at ff_hot called for (`doc/failures/gear-flip-with-dummies.md`) is not in yet, and
-  the whole modulator has not run with them.
+- At ngspice's default reltol of 1e-3 the comparator's SR latch, holding its bit with both
+  inputs low, can swap within one time step with nothing in the circuit moving, so every bench
+  integrates with gear at reltol=3e-4 (`doc/failures/latch-hold-integration.md`).
 - The model leaves out the summing nodes' parasitic capacitance, the references' noise and the
   comparator's noise. The mismatch run covers 16 fixed seeds at tt only.

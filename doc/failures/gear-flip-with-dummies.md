@@ -12,7 +12,6 @@ clock edge with nothing driving it. Gear at ngspice's default reltol of 1e-3 mad
 flip in runs L3 to L5, L10, C3 or any crossing) but does not rule it out, so a small change of
 the netlist can bring one back.
 
-Fix. Not made yet. The dummies were taken out again, so the last commit simulates the same
-netlists as C3. The next step is a tighter integration for every bench (gear with reltol=1e-4,
-whose cost on the extracted modulator is not measured yet), then the dummies back in. Both stand
-in `signoff/pending` as `pair_dummies`.
+Fix. The dummies were first taken out again. They are back now, together with a strobe that
+leaves the StrongARM latched for about a nanosecond and a tighter integration for every bench
+(gear with reltol=3e-4), described in `latch-hold-integration.md`.

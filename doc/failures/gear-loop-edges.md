@@ -34,5 +34,5 @@ and vbn 130.0 instead of 129.5 fF. The largest changes are on the pair's tail no
 the stack, and on the CMFB node cmc, 218 to 194 fF. So the stall is the one above, at the end of
 a clock edge (phi1's fall in the fifth clock) and on the same bias nodes, and not the layout's.
 
-Not fixed. The bench is as it was; the remedy is the tighter integration for every bench that
-`gear-flip-with-dummies.md` calls for.
+Fixed by the tighter integration that every bench now runs with (gear, reltol=3e-4, KLU; see
+`latch-hold-integration.md`). The same layout then runs at ss_cold, at 73.9 degrees.
