@@ -5,6 +5,67 @@ a clean clone, in which OTA1 is the extracted core and every other block is sche
 runs below were made on this machine with 8 cores, one thread per ngspice process and the
 fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
 
+
+## Decisions that hold, the centred trim and run time
+
+Runs D1 to D12 were made from the working tree between commits 77dd7c8 and c5c00e5, each with
+an `--out` folder or a run folder of its own, on this machine with 8 cores and one thread per
+ngspice process. "Extracted" means OTA1 from `build/layout/ota1.gds` and every other block
+schematic. Wall times are under the load of the other runs named.
+
+| Run | What ran | Figures |
+|---|---|---|
+| D1 | `signoff sim signoff/kauvet.toml clockgen --corner C --schematic`, C = tt, ss_cold, ff_hot, with a strobe pulse of about 150 ns from the falling clock edge | 6 pulses in the search, one a clock while converting, widths 138, 257 and 85 ns |
+| D2 | `signoff sim signoff/kauvet.toml modulator --corner tt --schematic` with that pulse, Sparse, reltol 1e-3 | late bit changes 0, but out1 peak 546 mV against 373 before, and out2 swinging to 1.2 V differential |
+| D3 | the extracted modulator deck at every corner with that pulse, KLU and `set xtrtol=7` | late bit changes 2, 2 and 3; out1 peak 624, 568 and 608 mV |
+| D4 | the schematic modulator deck at tt, 95 clocks, KLU and trtol 7, every comparator node saved and no resampling | the bit correct at the decision and then changed 110 to 137 ns into phase 2 in 6 of 15 clocks, with the StrongARM's latched outputs swapped within one time step (7.8 ns) as integrator 2 slewed at its inputs |
+| D5 | the clockgen bench with a 20 mV input changing sign each clock and the pulse ended by phi2, then by a squared phi2, then also with the self-timed StrongARM, reltol 1e-3 | wrong bits in 19 clocks at tt and ss_cold: 6 and 11, then 0 and 1 (the StrongARM swapped while latched), then 0 and 1 (the SR latch swapped in hold, nothing else moving) |
+| D6 | D5's deck with the final comparator at ss_cold under five integration settings, alone on the machine but for D7 | late changes of the bit in 19 clocks (CPU s): reltol 1e-3 2 (57), gmin 1e-10 5 (54), trtol 7 20 (39), reltol 3e-4 0 (66), reltol 1e-4 0 (85) |
+| D7 | `signoff sim signoff/kauvet.toml clockgen --corner C`, C = tt, ss_cold, ff_hot, final circuit, reltol 3e-4 | see the table below |
+| D8 | the extracted modulator at every corner, final comparator, KLU, reltol 3e-4 (the first stacked-core layout without the last compaction of the groups) | see the table below |
+| D9 | D8's deck at ff_hot with reltol 1e-4 | see the table below |
+| D10 | D8's deck at tt with reltol 1e-3 | late bit changes 0, convert 0.78 mV, circuit error +0.122 mV, DAC share +0.016%, fit residual 0.014 mV, held code 32, 2.62 s of CPU a clock with seven other runs |
+| D11 | `signoff sim signoff/kauvet.toml offset --corner tt --samples 0`, extracted, final layout; the same deck again with integrator 2 and OTA2 taken out of a copy of the top level | held code 32 in both; trimmed offset 0.0042 mV with them and 0.046 mV without; 445 and 390 s of CPU |
+| D12 | `signoff sim signoff/kauvet.toml model_agreement --corner tt --at vin=0.4` (its transistor run), then its block simulations and model by hand | held code 32, transistor and model means both 0.4375, error 0% FS |
+
+The clockgen bench at every corner (D7):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| strobe pulses in the search | 6 | 6 | 6 |
+| clocks while converting without exactly one pulse, of 19 | 0 | 0 | 0 |
+| wrong bits with a 20 mV input, of 19 | 0 | 0 | 0 |
+| pulse width, ns | 10.3 to 15.7 | 19.5 to 28.7 | 6.6 to 10.3 |
+| pulse end after s2 rises, ns | -0.006 | +0.025 | +0.025 |
+
+The whole modulator on the extracted core (D8, and D9 at reltol 1e-4):
+
+| Figure | tt | ss_cold | ff_hot | ff_hot, reltol 1e-4 |
+|---|---|---|---|---|
+| late bit changes | 0 | 0 | 0 | 0 |
+| held code | 32 | 32 | 32 | 32 |
+| conversion error, mV | 6.25 | 0.78 | 0.78 | 6.25 |
+| circuit error, mV | +0.036 | -0.0001 | +0.020 | -0.007 |
+| DAC share error, % | -0.004 | -0.008 | -0.009 | -0.014 |
+| fit residual, mV | 0.005 | 0.004 | 0.005 | 0.0025 |
+| start-up, clocks | 3.95 | 1.95 | 4.95 | 4.95 |
+| out1 peak, mV | 376 | 382 | 401 | 401 |
+| power, uW | 151.4 | 135.3 | 170.1 | 170.1 |
+
+At ff_hot the two accurate settings differ by the window's end state alone (0.78 against 6.25
+mV, one bit), and the circuit errors and DAC shares agree within 0.03 mV and 0.006%, the
+run-to-run spread that L5 and L6 showed before. Against C6 the circuit error fell from -0.22
+mV to under 0.04 mV and the fit residual from 0.026 to 0.005 mV, because no bit changes under
+the DAC switches any more.
+
+D11 shows that the offset bench needs integrator 2 beside OTA1 even though cal holds its
+switches open: without it the trimmed offset at the same held word moved by 0.04 mV, for 12%
+less CPU, so the bench keeps the whole analog top level.
+
+### Time levers
+
+TBD_LEVERS
+
 ## Model, agreement and logic flow
 
 Runs M1 to M8 were made from the working tree after commit ba6e8c4, on the circuits and layout
