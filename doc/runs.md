@@ -8,7 +8,7 @@ fixed seeds that `signoff` gives. Where several ran at once, the wall time says 
 
 ## Decisions that hold, the centred trim and run time
 
-Runs D1 to D12 were made from the working tree between commits 77dd7c8 and c5c00e5, each with
+Runs D1 to D13 were made from the working tree between commits 77dd7c8 and c5c00e5, each with
 an `--out` folder or a run folder of its own, on this machine with 8 cores and one thread per
 ngspice process. "Extracted" means OTA1 from `build/layout/ota1.gds` and every other block
 schematic. Wall times are under the load of the other runs named.
@@ -64,7 +64,33 @@ less CPU, so the bench keeps the whole analog top level.
 
 ### Time levers
 
-TBD_LEVERS
+Each lever was measured on the modulator deck at tt, cut to 100 clocks from reset (about 80
+of them calibration), one ngspice process alone on the machine, gear in every row, with the
+final circuits and the final extracted core (runs D13). CPU time is user time from
+`/usr/bin/time`.
+
+| Setting | CPU a clock | Bits against the row above it |
+|---|---|---|
+| extracted OTA1, Sparse 1.3, reltol 1e-3 (the setting of C6) | 2.37 s | |
+| extracted, KLU, reltol 1e-3 | 1.72 s | the same, bit for bit, held code 32 |
+| extracted, KLU, reltol 3e-4 (kept) | 2.41 s | held code 32; the first decision after the integrators' reset, a tie, and the bits after it differ |
+| extracted, KLU, reltol 3e-4, `set xtrtol=7` | 1.51 s | not kept: trtol 7 multiplied the latch flips tenfold in D6 |
+| schematic OTA1, KLU, reltol 3e-4 | 1.88 s | another circuit |
+
+KLU saves 27% with the same bits. The tighter reltol that the SR latch in hold needs (D6) costs
+40%, so the kept setting is as slow as C6's, and the aim of 1.2 s a clock is missed. The drawn
+core costs 28% over the schematic one at the same setting (its fingers are separate devices and
+it carries 394 small capacitors). The nodes saved do not count: the benches save only what
+they read, and writing every time point instead of resampling changed nothing measurable. A
+capacitance threshold in extraction was not tried, because the extraction belongs to signoff
+and a netlist of the project's own would have to be shown equal to it. The share of the d_cosim
+logic is its trtol: with `xtrtol=7` the run took 37% less, and the logic's own evaluations are
+a few hundred events a clock.
+
+The benches were cut instead where a figure did not need a run. model_agreement now runs the
+modulator bench's own deck with its calibration (344 clocks, about 76 more than before) and no
+forced word, and sndr adds an 86-clock calibration on transistors for its word. The offset bench
+keeps integrator 2 and OTA2 (D11).
 
 ## Model, agreement and logic flow
 
