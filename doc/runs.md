@@ -80,12 +80,11 @@ final circuits and the final extracted core (runs D13). CPU time is user time fr
 KLU saves 27% with the same bits. The tighter reltol that the SR latch in hold needs (D6) costs
 40%, so the kept setting is as slow as C6's, and the aim of 1.2 s a clock is missed. The drawn
 core costs 28% over the schematic one at the same setting (its fingers are separate devices and
-it carries 394 small capacitors). The nodes saved do not count: the benches save only what
-they read, and writing every time point instead of resampling changed nothing measurable. A
+it carries 394 small capacitors). The nodes saved were not measured as a lever; the benches save only what they read. A
 capacitance threshold in extraction was not tried, because the extraction belongs to signoff
-and a netlist of the project's own would have to be shown equal to it. The share of the d_cosim
-logic is its trtol: with `xtrtol=7` the run took 37% less, and the logic's own evaluations are
-a few hundred events a clock.
+and a netlist of the project's own would have to be shown equal to it. The d_cosim logic costs through
+the trtol of 1 that its XSPICE devices force: with `xtrtol=7` the run took 37% less. The time
+of the logic's own evaluations was not measured apart.
 
 The benches were cut instead where a figure did not need a run. model_agreement now runs the
 modulator bench's own deck with its calibration (344 clocks, about 76 more than before) and no
