@@ -91,6 +91,34 @@ modulator bench's own deck with its calibration (344 clocks, about 76 more than 
 forced word, and sndr adds an 86-clock calibration on transistors for its word. The offset bench
 keeps integrator 2 and OTA2 (D11).
 
+### Placer and bend
+
+`make bend` measured the bend beside a parallel met2 neighbour at minimum spacing (0.5 um wide
+wires, 40 um centre line, 0.14 um apart): 6.491 fF for the straight pair, 6.529 fF for the L
+with the neighbour outside the corner and 6.431 fF with it inside, 0.1623 fF/um. A bend
+counts as -0.066 um, the mean over both sides. Alone, an L still extracts exactly as the
+straight wire does.
+
+`make layout` on the final groups file (dummies, half-LSB unit, bend -0.066 um), from an empty
+`build/layout`, twice with the same result:
+
+| Pass | Variables | Constraints | Result | Time |
+|---|---|---|---|---|
+| 1, blurred, 3 segments a hop | 2333 | 3238 | infeasible | 0.02 s |
+| 1, blurred, 4 segments a hop | 4041 | 5471 | 22 bends, optimal, wire 1123.5 um | 0.5 s |
+| 2, pass 1's topology | 986 | 2417 | infeasible | 0.02 s |
+| 2, free, 4 segments a hop | 3995 | 5426 | 22 bends, optimal, wire 662 um | 2.8 s |
+| 3, refined, 1 round | 1292 | 2026 | 22 bends, optimal, wire 662 um | 0.7 s |
+| 4, stacked | 1324 | 2089 | groups in 172.9 by 315.7 um, optimal | 0.5 s |
+
+Each pair's reported length now equals the metal drawn plus bends, which the placer checks
+before it writes its file: inp/inn 16.002 um (3 bends each), foldp/foldn 188.936 um and
+outp/outn 125.336 um (4 bends each). On the groups file of the first stacked layout, the
+placer before the fix reported foldp 199.286 um against 197.036 um drawn and outp 147.586
+against 145.336 um, a 2.25 um stub counted twice; L12's figures carried the same error.
+The fourth pass closes the groups that carry no paired net into one stack. Without it the
+solver left them where they fell and the cell grew to 94,954 um2.
+
 ## Model, agreement and logic flow
 
 Runs M1 to M8 were made from the working tree after commit ba6e8c4, on the circuits and layout
