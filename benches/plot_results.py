@@ -12,15 +12,14 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from kauvet import modulator
-from kauvet.spice import figures, read_table
+from kauvet.spice import figures
 
 TCLK = 3.90625e-6
 TOP = modulator.TOP
 
 
 def calibration(source, target):
-    table = read_table(source)
-    table["time"] = table.pop(next(iter(table)))
+    table = modulator.read(source)
     release = modulator.reset_release(table)
     done = modulator.calibration_done(table)
     keep = table["time"] < done + 8 * TCLK

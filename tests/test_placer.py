@@ -200,27 +200,29 @@ def test_stub_into_middle_pin_counts_once(tmp_path):
     assert lengths == {"a": 108, "b": 108}
 
 
+def run_edited(case, tmp_path, name, edits):
+    """Solve a case file with some of its lines edited; returns the bends and lengths."""
+    text = (CASES / f"placer_{case}.txt").read_text()
+    for old, new in edits:
+        text = text.replace(old, new)
+    groups = tmp_path / f"{name}.txt"
+    groups.write_text(text)
+    assert placer.main([str(groups), str(tmp_path / f"{name}.tcl")]) == 0
+    places, routes, lengths = read_tcl(tmp_path / f"{name}.tcl")
+    return check_layout(layoutfile.read(groups), places, routes, lengths), lengths
+
+
 def test_stub_against_a_longer_partner(tmp_path):
     # With b at 114 um, two bends would need the drop at x = 40, inside the wall's clearance, so a
     # takes the next even count, 4 bends. Its reported length must still be the metal drawn.
-    text = (CASES / "placer_retrace.txt").read_text()
-    text = text.replace("outline 100 108", "outline 100 114").replace("b 80 108", "b 80 114")
-    groups = tmp_path / "retrace_114.txt"
-    groups.write_text(text)
-    assert placer.main([str(groups), str(tmp_path / "retrace_114.tcl")]) == 0
-    places, routes, lengths = read_tcl(tmp_path / "retrace_114.tcl")
-    bends = check_layout(layoutfile.read(groups), places, routes, lengths)
+    bends, lengths = run_edited("retrace", tmp_path, "retrace_114",
+                                [("outline 100 108", "outline 100 114"), ("b 80 108", "b 80 114")])
     assert bends == {"a": 4, "b": 0}
     assert lengths == {"a": 114, "b": 114}
 
 
 def test_negative_bend_shortens_both_routes(tmp_path):
-    text = (CASES / "placer_short_leg.txt").read_text().replace("bend 1", "bend -0.25")
-    groups = tmp_path / "short_leg_negative.txt"
-    groups.write_text(text)
-    assert placer.main([str(groups), str(tmp_path / "short_leg_negative.tcl")]) == 0
-    places, routes, lengths = read_tcl(tmp_path / "short_leg_negative.tcl")
-    bends = check_layout(layoutfile.read(groups), places, routes, lengths)
+    bends, lengths = run_edited("short_leg", tmp_path, "short_leg_negative", [("bend 1", "bend -0.25")])
     assert bends == {"a": 1, "b": 1}
     assert lengths == {"a": Fraction(83, 4), "b": Fraction(83, 4)}
 
