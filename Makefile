@@ -21,7 +21,7 @@ $(VENV)/installed: pyproject.toml
 
 # main job: the whole modulator at tt, with its figures and a plot
 modulator: env cosim layout
-	@echo "modulator: one whole-circuit transient at tt, about 20 minutes on one core"
+	@echo "modulator: one whole-circuit transient at tt, about 15 minutes on one core"
 	$(SIGNOFF) sim signoff/kauvet.toml modulator --corner tt
 	$(PYTHON) benches/plot_modulator.py build/signoff/kauvet.sim.modulator/spec/modulator/tt/modulator.dat build/modulator_tt.png
 
@@ -44,7 +44,7 @@ test: pytest signoff
 
 # supply, temperature and passives crossings of the corners, outside CI
 crossings: env cosim layout
-	@echo "crossings: fifteen runs of the modulator, offset and sndr benches, about 50 minutes on 8 cores"
+	@echo "crossings: fifteen runs of the modulator, offset and sndr benches, about an hour on 8 cores"
 	$(PYTHON) benches/crossings.py
 
 # model records at every corner, outside CI

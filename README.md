@@ -22,47 +22,53 @@ of its first amplifier at every power-up by a SAR search through a 6-bit current
 ## Results
 
 OTA1 with its trim DAC and CMFB is drawn, placed and routed by a mixed-integer program, and
-extracted. Every figure below comes from run C6 in [doc/runs.md](doc/runs.md), the whole of CI
+extracted. Every figure below comes from run C9 in [doc/runs.md](doc/runs.md), the whole of CI
 at one commit, with OTA1 as the extracted core, every other block as schematic transistors, and
-`cal_sar` running through d_cosim in the modulator and offset benches. The sndr row comes from
-the Python model with its parameters from block simulations at the corner, and the
-model_agreement row sets the model against the transistors. Every bench runs with ngspice's
-gear integration. [doc/datasheet.md](doc/datasheet.md) gives the same figures with the
-operation of the IP and its plots.
+`cal_sar` running through d_cosim in the modulator, offset, model_agreement and sndr benches.
+The sndr row comes from the Python model with its parameters from block simulations at the
+corner, and the model_agreement row sets the model against the transistors. Every bench runs
+with ngspice's gear integration at reltol 3e-4, and every transient with the KLU solver.
+[doc/datasheet.md](doc/datasheet.md) gives the same figures with the operation of the IP and
+its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 0.78 | 6.25 | 6.25 | extracted |
-| circuit part of that error (printed) | | -0.22 | -0.21 | -0.21 | extracted |
+| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 6.25 | 6.25 | 0.78 | extracted |
+| circuit part of that error (printed) | | +0.032 | -0.005 | +0.020 | extracted |
 | late_bit_changes (printed, must be 0) | | 0 | 0 | 0 | extracted |
 | cal_clocks: reset release to cal_done | at most 96 clocks | 75.75 | 75.75 | 75.75 | extracted |
 | power while converting | at most 250 uW (tt) | 151 | | | extracted |
 | startup: both OTA output common modes within 50 mV | at most 32 clocks | 3.95 | 1.95 | 4.95 | extracted |
-| held_code (modulator), out1_peak_mv | no limit | 31, 373 | 31, 356 | 31, 383 | extracted |
-| offset_trimmed | at most 0.5 mV | 0.298 | 0.263 | 0.320 | extracted |
-| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.256 | | | extracted |
-| offset_untrimmed_sigma (stretch) | no limit | 0.458 mV | | | extracted |
-| trim_half_range (stretch), mean of 16 at tt | no limit | 9.20 mV | 8.83 | 9.85 | extracted |
-| goal trim_cover_sigma | at least 4 | 20.1 | | | extracted |
+| held_code (modulator), out1_peak_mv | no limit | 32, 396 | 32, 329 | 32, 376 | extracted |
+| offset_trimmed | at most 0.5 mV | 0.004 | 0.002 | 0.005 | extracted |
+| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.230, signed mean +0.043 | | | extracted |
+| offset_untrimmed_sigma (stretch) | no limit | 0.403 mV | | | extracted |
+| trim_half_range (stretch), mean of 16 at tt | no limit | 9.18 mV | 8.83 | 9.86 | extracted |
+| goal trim_cover_sigma | at least 4 | 22.8 | | | extracted |
 | noise, in band, estimate from .noise | at most 12 uVrms | 6.02 | 5.58 | 6.53 | extracted |
 | noise_stretch (stretch) | at most 8 uVrms | 6.02 | 5.58 | 6.53 | extracted |
-| sndr at -3 dBFS | at least 86 dB | 95.4 | 96.2 | 94.7 | model |
-| sndr_stretch (stretch) | at least 90 dB | 95.4 | 96.2 | 94.7 | model |
-| in-band noise of the model (printed) | | 6.06 | 5.59 | 6.58 | model |
-| model_agreement, worst of 0 and +/-0.4 V | at most 2 % FS | 0.98 | 0.98 | 0.98 | model and extracted |
-| pm_ota1 (both configurations) | at least 60 deg | 73.5 | 74.0 | 72.9 | extracted |
-| pm_cm_ota1 | at least 45 deg | 58.2 | 55.3 | 59.3 | extracted |
+| sndr at -3 dBFS | at least 86 dB | 95.5 | 96.1 | 94.7 | model |
+| sndr_stretch (stretch) | at least 90 dB | 95.5 | 96.1 | 94.7 | model |
+| in-band noise of the model (printed) | | 6.02 | 5.62 | 6.62 | model |
+| model_agreement, worst of 0 and +/-0.4 V | at most 2 % FS | 0.98 | 0.98 | MA_FF | model and extracted |
+| pm_ota1 (both configurations) | at least 60 deg | 73.4 | 73.9 | 72.8 | extracted |
+| pm_cm_ota1 | at least 45 deg | 57.3 | 54.7 | 58.4 | extracted |
 | pm_ota2 | at least 60 deg | 81.3 | 81.4 | 81.2 | schematic |
 | pm_cm_ota2 | at least 45 deg | 83.6 | 85.1 | 84.0 | schematic |
-| cap_match_in, _fold, _out | at most 1 % | 0.169, 0.093, 0.047 | | | extracted |
+| cap_match_in, _fold, _out | at most 1 % | 0.073, 0.106, 0.048 | | | extracted |
+| strobe_search: strobe pulses in the search | exactly 6 | 6 | 6 | 6 | schematic |
+| strobe_converting, strobe_decisions: clocks without one pulse, wrong bits, of 19 | at most 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
+| strobe_width (shortest pulse), strobe_overlap (pulse past the start of phase 2) | at least 4 ns, at most 1 ns | 10.3, -0.006 | 19.5, +0.025 | 6.6, +0.025 | schematic |
 | logic_bench: failed checks | at most 0 | 0 | | | RTL |
 | logic_reset: unknown outputs | at most 0 | 0 | | | RTL |
-| flow_setup_slack, flow_hold_slack (slow and fast Liberty, 5% derate) | at least 0 ns | 1851, 0.162 | | | routed logic |
+| flow_setup_slack, flow_hold_slack (slow and fast Liberty, 5% derate) | at least 0 ns | 1851, 0.152 | | | routed logic |
 | flow_violations: routing DRC and antenna | at most 0 | 0 | | | routed logic |
 
-The model's in-band noise stands beside the noise bench's estimate: 6.06 against 6.02 uVrms at
-tt, 5.59 against 5.58 at ss_cold and 6.58 against 6.53 at ff_hot. Both rest on the same
-.noise spectra and kT/C, but the model takes them through the loop as seeded sequences.
+The strobe rows are the project's own, on the comparator's decisions; the other rows are the
+specification's. The model's in-band noise stands beside the noise bench's estimate: 6.02
+against 6.02 uVrms at tt, 5.62 against 5.58 at ss_cold and 6.62 against 6.53 at ff_hot. Both
+rest on the same .noise spectra and kT/C, but the model takes them through the loop as seeded
+sequences.
 
 `signoff/ota1.toml` judges the drawn core on its own: zero DRC errors in the kit's KLayout deck
 and Magic's rules, an LVS match, and pm_ota1 on the extracted core (the same figures as above).
@@ -70,20 +76,22 @@ and Magic's rules, an LVS match, and pm_ota1 on the extracted core (the same fig
 The conversion error of a 256-cycle window carries an end-state term of about +1 or -6 mV, set
 by where integrator 1 stands when the window closes. The modulator bench therefore also fits
 integrator 1's clock-to-clock step against the bit and prints the circuit's own part of the
-error: -0.22 mV at tt and -0.21 mV at ss_cold and ff_hot, with the DAC's share of the step
-within 0.014% of its ideal value. The supply, temperature and passives crossings of the corners
-are in `runs/crossings.md` (modulator and offset) and `runs/crossings-sndr.md` (sndr), and the
-model's linearity and long spectra in `runs/linearity.md` and `runs/spectrum.md`.
+error, under 0.04 mV at every corner, with the DAC's share of the step within 0.009% of its
+ideal value. The trim is centred: calibration holds code 32 at every corner, and the trimmed
+offset of the 16 mismatch samples ranges from -0.057 to +0.230 mV. The supply, temperature
+and passives crossings of the corners are in `runs/crossings-modulator.md` and
+`runs/crossings-offset-sndr.md`, and the model's linearity and long spectra in
+`runs/linearity.md` and `runs/spectrum.md`.
 
 ![bitstream and both integrator outputs at tt](doc/modulator_tt.png)
 
-The plot is drawn from run L10's waveform at tt, which gave the same figures as C6 at tt.
+The plot is drawn from run C9's waveform at tt.
 
 ## Commands
 
 The main job simulates the whole modulator at the typical corner, prints its figures and
 writes `build/modulator_tt.png` (bitstream and both integrator outputs). It takes about
-20 minutes on one core after the set-up:
+15 minutes on one core after the set-up:
 
     make modulator
 
@@ -96,7 +104,8 @@ Both commands first make what they need: the Python environment in `.venv` (nump
 matplotlib and pytest from PyPI), the d_cosim libraries of `cal_sar`, and the drawn core of
 OTA1 (`make layout`, a few minutes). `.ci/run` checks the machine's tools and then runs
 `make all` and `make test`. Outside CI, `make crossings` records the crossings of the corners
-in `runs/crossings.md` (about 50 minutes on 8 cores), and `make linearity` and `make spectrum`
+in `runs/crossings.md` (about an hour on 8 cores; `python3 benches/crossings.py BENCH ...` runs
+some benches only and names its record after them), and `make linearity` and `make spectrum`
 record the model's bitstream mean at 65 DC levels and its 2^20-clock spectra and SNDR against
 level at every corner in `runs/` (about 5 and 10 minutes).
 

@@ -47,8 +47,8 @@ conversion.
 ![calibration at tt](calibration_tt.png)
 
 The calibration transient above is drawn by `benches/plot_results.py calibration` from the tt
-waveform of the modulator bench in run C6 (OTA1 extracted). The first decision clears the MSB,
-and the word climbs back to 31.
+waveform of the modulator bench in run C9 (OTA1 extracted). With no mismatch and the half-LSB
+unit on, every trial above 32 reads too high, so the search clears each bit and ends on 32.
 
 | Block | Contents |
 |---|---|
@@ -108,7 +108,7 @@ to `runs/linearity.md`.
 
 ## Results
 
-The figures come from run C6 in `doc/runs.md`, the whole of CI at one commit. OTA1 is the
+The figures come from run C9 in `doc/runs.md`, the whole of CI at one commit. OTA1 is the
 extracted core (drawn from the kit's generators, capacitance extracted by Magic), every other
 block is schematic transistors, and the calibration logic runs through d_cosim. Corners: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98
@@ -116,27 +116,28 @@ V, 70 C, low resistance and capacitance).
 
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Conversion error | +0.4 V, 256-cycle bitstream mean | extracted | 0.78 mV | 6.25 mV | 6.25 mV | 14.4 mV max |
-| Circuit part of the conversion error | fit of integrator 1's steps | extracted | -0.22 mV | -0.21 mV | -0.21 mV | |
+| Conversion error | +0.4 V, 256-cycle bitstream mean | extracted | 6.25 mV | 6.25 mV | 0.78 mV | 14.4 mV max |
+| Circuit part of the conversion error | fit of integrator 1's steps | extracted | +0.032 mV | -0.005 mV | +0.020 mV | |
 | Calibration time | reset release to cal_done | extracted | 75.75 clocks | 75.75 | 75.75 | 96 max |
 | Supply power | converting | extracted | 151 uW | | | 250 uW max at tt |
 | Start-up | both output common modes within 50 mV | extracted | 3.95 clocks | 1.95 | 4.95 | 32 max |
-| Trimmed offset | held word, DC bench | extracted | 0.298 mV | 0.263 mV | 0.320 mV | 0.5 mV max |
-| Trimmed offset, mismatch | 16 fixed seeds at tt | extracted | worst 0.256 mV | | | 0.5 mV max |
-| Untrimmed offset sigma | code 32, 16 seeds | extracted | 0.458 mV | | | |
-| Trim half range | codes 0 to 63 | extracted | 9.20 mV (mean of 16) | 8.83 mV | 9.85 mV | |
+| Trimmed offset | held word, DC bench | extracted | 0.004 mV | 0.002 mV | 0.005 mV | 0.5 mV max |
+| Trimmed offset, mismatch | 16 fixed seeds at tt, signed | extracted | -0.057 to +0.230 mV, mean +0.043 | | | 0.5 mV max |
+| Untrimmed offset sigma | code 32, 16 seeds | extracted | 0.403 mV | | | |
+| Trim half range | codes 0 to 63 | extracted | 9.18 mV (mean of 16) | 8.83 mV | 9.86 mV | |
 | Input-referred noise | 0.5 to 250 Hz, estimate from .noise | extracted | 6.02 uVrms | 5.58 uVrms | 6.53 uVrms | 12 uVrms max |
-| SNDR | -3 dBFS, 0.5 to 250 Hz | model | 95.4 dB | 96.2 dB | 94.7 dB | 86 dB min |
-| In-band noise of the model | same run, without harmonics | model | 6.06 uVrms | 5.59 uVrms | 6.58 uVrms | |
-| Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean | model and extracted | 0.98 % FS | 0.98 % FS | 0.98 % FS | 2 % FS max |
-| OTA1 phase margin | worse of both phases | extracted | 73.5 deg | 74.0 | 72.9 | 60 min |
-| OTA1 common-mode phase margin | worst of four configurations | extracted | 58.2 deg | 55.3 | 59.3 | 45 min |
+| SNDR | -3 dBFS, 0.5 to 250 Hz | model | 95.5 dB | 96.1 dB | 94.7 dB | 86 dB min |
+| In-band noise of the model | same run, without harmonics | model | 6.02 uVrms | 5.62 uVrms | 6.62 uVrms | |
+| Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean | model and extracted | 0.98 % FS | 0.98 % FS | MA_FF % FS | 2 % FS max |
+| OTA1 phase margin | worse of both phases | extracted | 73.4 deg | 73.9 | 72.8 | 60 min |
+| OTA1 common-mode phase margin | worst of four configurations | extracted | 57.3 deg | 54.7 | 58.4 | 45 min |
 | OTA2 phase margin | worse of both phases | schematic | 81.3 deg | 81.4 | 81.2 | 60 min |
 | OTA2 common-mode phase margin | worse of both phases | schematic | 83.6 deg | 85.1 | 84.0 | 45 min |
-| Capacitance balance of OTA1 | inp/inn, foldp/foldn, outp/outn | extracted | 0.17, 0.09, 0.05 % | | | 1 % max |
-| OTA1 output swing | largest excursion from VCMO, converting | extracted | 373 mV | 356 mV | 383 mV | |
+| Capacitance balance of OTA1 | inp/inn, foldp/foldn, outp/outn | extracted | 0.073, 0.106, 0.048 % | | | 1 % max |
+| OTA1 output swing | largest excursion from VCMO, converting | extracted | 396 mV | 329 mV | 376 mV | |
+| Comparator strobe | pulse width, time past the start of phase 2 | schematic | 10.3 to 15.7 ns, -0.006 ns | 19.5 to 28.7 ns, +0.025 ns | 6.6 to 10.3 ns, +0.025 ns | |
 | Logic testbench, reset test | failed checks, unknown outputs | RTL | 0, 0 | | | 0 max |
-| Logic timing | worst setup and hold slack, slow and fast Liberty with 5% derate | routed logic | 1851 ns, 0.162 ns | | | 0 min |
+| Logic timing | worst setup and hold slack, slow and fast Liberty with 5% derate | routed logic | 1851 ns, 0.152 ns | | | 0 min |
 | Logic routing | DRC and antenna violations | routed logic | 0 | | | 0 max |
 
 The noise figure is an estimate, as ngspice has no periodic noise analysis: the
@@ -148,7 +149,7 @@ The model's in-band noise comes from the same parts, taken through the loop, and
 ![offsets of the mismatch samples](offset_mc.png)
 
 The offsets of the 16 mismatch samples are drawn by `benches/plot_results.py offset` from the
-offset bench's runs in C6.
+offset bench's runs in C9.
 
 ## Known limits
 
