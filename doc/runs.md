@@ -1,6 +1,7 @@
 # Run record
 
-The README and the datasheet take their figures from run C6, the whole of CI at one commit on
+The README and the datasheet take their figures from run C9 (below); before it they took them
+from run C6, the whole of CI at one commit on
 a clean clone, in which OTA1 is the extracted core and every other block is schematic. The
 runs below were made on this machine with 8 cores, one thread per ngspice process and the
 fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
@@ -61,6 +62,24 @@ the DAC switches any more.
 D11 shows that the offset bench needs integrator 2 beside OTA1 even though cal holds its
 switches open: without it the trimmed offset at the same held word moved by 0.04 mV, for 12%
 less CPU, so the bench keeps the whole analog top level.
+
+| Run | Command | Wall time | Result |
+|---|---|---|---|
+| C9 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit e761b7d, with `make crossings`' two parts running beside it for its first 85 minutes | 96.8 min (5808 s) | pytest 196 passed. `signoff/ota1.toml`: SIGNOFF PASS (DRC, LVS, extraction, spec 120 s, pm_ota1 73.4, 73.9 and 72.8 deg). `signoff/kauvet.toml`: SIGNOFF PASS, spec 27 of 27 in 81.4 min, faults 4 of 4 caught in 12.6 min, goal trim_cover_sigma 22.77. Exit 0, `signoff/pending` empty. |
+
+In C9 every modulator corner showed no late bit change and held code 32. The 16 mismatch
+samples held codes 30 to 34, with signed trimmed offsets from -0.057 to +0.230 mV, a mean of
++0.043 mV and a worst magnitude of 0.230 mV (sample 1), against an LSB of about 0.29 mV; the
+untrimmed sigma was 0.403 mV and the mean half range 9.18 mV. model_agreement read 0 or 0.98%
+FS (one bit) at all nine points, with held code 32 in each of its own calibrations. Commits
+after e761b7d change documents, plots and records only.
+
+The crossings ran as `python3 benches/crossings.py modulator` and `python3 benches/crossings.py
+offset sndr` on the circuit of e761b7d, beside C9 (`runs/crossings-modulator.md`,
+`runs/crossings-offset-sndr.md`). late_bit_changes is 0 and the held code 32 at all five
+crossings, the circuit error is under 0.05 mV, the trimmed offset under 0.005 mV and the SNDR
+95.14 to 95.75 dB. The earlier records of the crossings, made on the circuit before the
+strobe and trim changes, were removed.
 
 ### Time levers
 
