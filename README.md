@@ -50,7 +50,7 @@ its plots.
 | sndr at -3 dBFS | at least 86 dB | 95.5 | 96.1 | 94.7 | model |
 | sndr_stretch (stretch) | at least 90 dB | 95.5 | 96.1 | 94.7 | model |
 | in-band noise of the model (printed) | | 6.02 | 5.62 | 6.62 | model |
-| model_agreement, worst of 0 and +/-0.4 V | at most 2 % FS | 0.98 | 0.98 | MA_FF | model and extracted |
+| model_agreement, worst of 0 and +/-0.4 V | at most 2 % FS | 0.98 | 0.98 | 0 | model and extracted |
 | pm_ota1 (both configurations) | at least 60 deg | 73.4 | 73.9 | 72.8 | extracted |
 | pm_cm_ota1 | at least 45 deg | 57.3 | 54.7 | 58.4 | extracted |
 | pm_ota2 | at least 60 deg | 81.3 | 81.4 | 81.2 | schematic |

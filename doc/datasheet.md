@@ -128,7 +128,7 @@ V, 70 C, low resistance and capacitance).
 | Input-referred noise | 0.5 to 250 Hz, estimate from .noise | extracted | 6.02 uVrms | 5.58 uVrms | 6.53 uVrms | 12 uVrms max |
 | SNDR | -3 dBFS, 0.5 to 250 Hz | model | 95.5 dB | 96.1 dB | 94.7 dB | 86 dB min |
 | In-band noise of the model | same run, without harmonics | model | 6.02 uVrms | 5.62 uVrms | 6.62 uVrms | |
-| Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean | model and extracted | 0.98 % FS | 0.98 % FS | MA_FF % FS | 2 % FS max |
+| Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean | model and extracted | 0.98 % FS | 0.98 % FS | 0 % FS | 2 % FS max |
 | OTA1 phase margin | worse of both phases | extracted | 73.4 deg | 73.9 | 72.8 | 60 min |
 | OTA1 common-mode phase margin | worst of four configurations | extracted | 57.3 deg | 54.7 | 58.4 | 45 min |
 | OTA2 phase margin | worse of both phases | schematic | 81.3 deg | 81.4 | 81.2 | 60 min |

@@ -71,8 +71,9 @@ In C9 every modulator corner showed no late bit change and held code 32. The 16 
 samples held codes 30 to 34, with signed trimmed offsets from -0.057 to +0.230 mV, a mean of
 +0.043 mV and a worst magnitude of 0.230 mV (sample 1), against an LSB of about 0.29 mV; the
 untrimmed sigma was 0.403 mV and the mean half range 9.18 mV. model_agreement read 0 or 0.98%
-FS (one bit) at all nine points, with held code 32 in each of its own calibrations. Commits
-after e761b7d change documents, plots and records only.
+FS (one bit) at all nine points, with held code 32 in each of its own calibrations. The
+commits after e761b7d change documents, plots and records, the calibration plot's reader and
+one shared helper of the placer tests; pytest on the last commit passes (196 tests).
 
 The crossings ran as `python3 benches/crossings.py modulator` and `python3 benches/crossings.py
 offset sndr` on the circuit of e761b7d, beside C9 (`runs/crossings-modulator.md`,
