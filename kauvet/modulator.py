@@ -185,14 +185,8 @@ def deck(root, header, netlist, vin, clocks=None):
 
 
 def read(path):
-    """The modulator deck's waveform, with time as "time" and repeated instants dropped.
-
-    ngspice writes a time point twice at some breakpoints; the later of the two is kept.
-    """
-    table = spice.read_table(path)
-    table["time"] = table.pop(next(iter(table)))
-    steps = np.diff(table["time"])
-    if np.any(steps < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    keep = np.append(steps > 0, True)
-    return {name: column[keep] for name, column in table.items()}
+    """The modulator deck's waveform, through the shared reader; a garbled time axis fails."""
+    try:
+        return spice.read_waveform(path)
+    except ValueError as error:
+        raise MeasureError(str(error)) from error

@@ -64,6 +64,20 @@ def read_table(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
+def read_waveform(path):
+    """A transient written by wrdata, with its first column as "time" and repeated instants dropped.
+
+    ngspice writes a time point twice at some breakpoints; the later of the two is kept.
+    """
+    table = read_table(path)
+    table["time"] = table.pop(next(iter(table)))
+    steps = np.diff(table["time"])
+    if np.any(steps < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    keep = np.append(steps > 0, True)
+    return {name: column[keep] for name, column in table.items()}
+
+
 def run_deck(folder, name, text):
     """Run a deck as NAME.cir in folder with ngspice in batch mode; its output is kept as NAME.log."""
     folder = Path(folder)

@@ -49,3 +49,13 @@ def test_inline_root_replaces_includes_and_paths(tmp_path):
 def test_inline_root_fails_on_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         spice.inline_root(".include $ROOT/circuits/none.spice\n", tmp_path)
+
+
+def test_read_waveform_keeps_the_later_of_a_repeated_instant(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text("time v(a)\n0 1\n1 2\n1 3\n2 4\n")
+    table = spice.read_waveform(path)
+    assert list(table["time"]) == [0, 1, 2] and list(table["v(a)"]) == [1, 3, 4]
+    path.write_text("time v(a)\n0 1\n2 2\n1 3\n")
+    with pytest.raises(ValueError):
+        spice.read_waveform(path)
