@@ -6,6 +6,13 @@ PYTHON := $(VENV)/bin/python
 # benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# ngspice 45's d_cosim decides whether a logic output changed by comparing it with event memory
+# that it never initialises, so where that memory happens to hold the new value the change never
+# reaches the circuit, and a run's bits depend on its folder's path (the failure note on lost
+# logic outputs). glibc fills every fresh and freed heap block with one fixed byte when this is
+# set, so every change goes out and the same deck gives the same bits in any folder.
+export MALLOC_PERTURB_ := 165
+
 .PHONY: all env modulator flow test pytest signoff crossings linearity spectrum clean
 all: env cosim layout
 

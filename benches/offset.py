@@ -29,6 +29,9 @@ try:
     read_at = offset.START + offset.SEGMENT - offset.TCLK
     code = offset.code_from_levels([float(np.interp(read_at, time, table[f"v(xa.trim{bit})"]))
                                     for bit in range(5, -1, -1)], supply)
+    trims = [table[f"v(xa.trim{bit})"] for bit in range(5, -1, -1)]
+    if offset.search_word(time, trims, done, supply) != code:
+        raise ValueError("the circuit holds a word that its search did not end on")
     results = offset.figures(offset.segment_offsets_mv(time, table["gates"]))
 except ValueError as error:
     sys.exit(f"offset: {error}")

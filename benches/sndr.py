@@ -12,6 +12,7 @@ from kauvet.measure import MeasureError
 from kauvet.spice import run_deck
 
 CALIBRATION_CLOCKS = 86
+TCLK = 3.90625e-6
 COUNT = 2 ** 19
 SETTLE = 1024
 LEVEL_DBFS = -3.0
@@ -30,6 +31,8 @@ try:
     table = modulator.read(folder / "modulator.dat")
     modulator.calibration_done(table)
     code = modulator.held_code(table)
+    if modulator.search_code(table, TCLK) != code:
+        raise MeasureError("the circuit holds a word that its search did not end on")
 except MeasureError as error:
     sys.exit(f"sndr: {error}")
 print(f"held_code = {code}")

@@ -164,3 +164,35 @@ def pulses(time, values, level):
         ends = ends[1:]
     starts = starts[:len(ends)]
     return np.array(starts), np.array(ends)
+
+
+def sar_path(codes, bits=6):
+    """The word a successive-approximation search ends on, from the trim code read once a clock.
+
+    The search starts at mid-scale. Each decision keeps or clears the bit under test and sets
+    the next one, so the code read once a clock runs through at most bits + 1 distinct words,
+    each a legal step from the one before (the last decision sets no new bit and may leave the
+    word as it is). A word that is no legal step means that the circuit did not see an output of
+    the logic, and the search fails rather than report a word.
+    """
+    codes = [int(code) for code in codes]
+    if not codes:
+        raise MeasureError("no trim code was read during the search")
+    words = [codes[0]]
+    for code in codes[1:]:
+        if code != words[-1]:
+            words.append(code)
+    if words[0] != 1 << (bits - 1):
+        raise MeasureError(f"the search starts at {words[0]}, not at mid-scale {1 << (bits - 1)}")
+    pointer = 1 << (bits - 1)
+    for before, after in zip(words[:-1], words[1:]):
+        if pointer == 0:
+            raise MeasureError(f"the trim word changes from {before} to {after} after the last decision")
+        legal = {(before & ~pointer) | (pointer >> 1), before | (pointer >> 1)}
+        if pointer == 1:
+            legal = {before & ~1}
+        if after not in legal:
+            raise MeasureError(f"the trim word steps from {before} to {after}, which no decision on bit "
+                               f"{pointer.bit_length() - 1} makes: an output of the logic was lost")
+        pointer >>= 1
+    return words[-1]

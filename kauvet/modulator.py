@@ -118,6 +118,26 @@ def held_code(table):
     return code
 
 
+def search_code(table, tclk):
+    """The word the calibration search ends on, read at the middle of every clock from reset
+    release to cal_done and checked as a search path, so that a logic output the circuit never
+    saw fails here rather than pass as a different word.
+    """
+    vdd = _column(table, "v(vdd)")[-1]
+    time = table["time"]
+    instants = clock_edges(table, reset_release(table)) + tclk / 2
+    instants = instants[instants < calibration_done(table)]
+    if instants.size == 0:
+        raise MeasureError("no clock between reset release and cal_done")
+    codes = np.zeros(instants.size, dtype=int)
+    for bit in range(5, -1, -1):
+        level = np.interp(instants, time, _column(table, f"v({TOP}trim{bit})"))
+        if np.any(np.abs(level - vdd / 2) < 0.3 * vdd):
+            raise MeasureError(f"trim{bit} is not at a logic level during the search")
+        codes = 2 * codes + (level > vdd / 2)
+    return measure.sar_path(codes)
+
+
 def startup_clocks(table, tclk):
     """Clocks from the end of the supply ramp until both OTA output common modes stay within 50 mV of vdd/2.
 
@@ -152,6 +172,7 @@ def figures(table, tclk, vin):
         "cal_clocks": lambda: cal_clocks(table, tclk),
         "startup_clocks": lambda: startup_clocks(table, tclk),
         "held_code": lambda: held_code(table),
+        "search_code": lambda: search_code(table, tclk),
         "out1_peak_mv": lambda: out1_peak_mv(table),
         "late_bit_changes": lambda: late_bit_changes(table, tclk),
     }

@@ -1,4 +1,6 @@
 """Offset figures from the nulling servo of the offset bench."""
+import numpy as np
+
 from kauvet import measure
 
 TCLK = 3.90625e-6
@@ -38,3 +40,15 @@ def figures(offsets):
         "untrimmed_mv": offsets["mid"],
         "trim_half_range_mv": abs(offsets["high"] - offsets["low"]) / 2,
     }
+
+
+def search_word(time, trims, done, supply):
+    """The word the calibration search ends on, read at the middle of every clock from the first
+    clock to cal_done (trims: the six trim waveforms, MSB first) and checked as a search path."""
+    instants = TRAMP + TCLK / 2 + TCLK * np.arange(int((done - TRAMP) / TCLK) + 1)
+    instants = instants[instants < done]
+    if len(trims) != 6 or instants.size == 0:
+        raise ValueError("six trim waveforms and at least one clock before cal_done are needed")
+    codes = [code_from_levels([float(np.interp(instant, time, trim)) for trim in trims], supply)
+             for instant in instants]
+    return measure.sar_path(codes)

@@ -99,3 +99,28 @@ def test_servo_offset_sign_and_window():
     assert measure.servo_offset_mv(time, -servo, 6, 10) == pytest.approx(-1.5)
     with pytest.raises(MeasureError):
         measure.servo_offset_mv(time, servo, 20, 30)
+
+
+def test_sar_path_follows_a_search_and_returns_its_last_word():
+    # bit 5 cleared, 4 kept, 3 cleared, 2 kept, 1 kept, 0 cleared: 32 16 24 20 22 23 22
+    codes = [32, 32, 16, 16, 24, 20, 20, 22, 23, 22, 22]
+    assert measure.sar_path(codes) == 22
+    # the last bit kept leaves the word as it was
+    assert measure.sar_path([32, 48, 56, 60, 62, 63]) == 63
+    assert measure.sar_path([32, 16, 8, 4, 2, 1, 0]) == 0
+
+
+def test_sar_path_fails_on_a_lost_output():
+    # the trial bit 4 never reached the circuit: 32 went to 0, not 16
+    with pytest.raises(MeasureError, match="lost"):
+        measure.sar_path([32, 0, 8, 12, 8, 9])
+    # the reset word itself lost
+    with pytest.raises(MeasureError, match="mid-scale"):
+        measure.sar_path([0, 16, 24])
+    # two decisions in one step, and a change after the last decision
+    with pytest.raises(MeasureError):
+        measure.sar_path([32, 8])
+    with pytest.raises(MeasureError, match="after the last"):
+        measure.sar_path([32, 16, 8, 4, 2, 1, 0, 1])
+    with pytest.raises(MeasureError):
+        measure.sar_path([])

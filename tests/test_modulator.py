@@ -158,3 +158,30 @@ def test_read_drops_repeated_instants(tmp_path):
     path.write_text("time v(a)\n0 1\n2\n")
     with pytest.raises(ValueError):
         modulator.read(path)
+
+
+def with_search(table, words):
+    """The trim bits of a synthetic table stepping through words, one word every seven clocks
+    from reset release, as the product's search does, and holding the last one."""
+    time = table["time"]
+    release = modulator.reset_release(table)
+    step = np.clip(np.floor((time - release - 30 * TCLK) / (7 * TCLK)).astype(int), 0, len(words) - 1)
+    word = np.asarray(words)[step]
+    for bit in range(6):
+        table[f"v({TOP}trim{bit})"] = np.where(word >> bit & 1, VDD, 0.0)
+    return table
+
+
+def test_search_code_follows_the_search():
+    table = with_search(synthetic(), [32, 48, 40, 44, 46, 45, 45])
+    assert modulator.search_code(table, TCLK) == 45
+    assert modulator.held_code(table) == 45
+
+
+def test_search_code_fails_on_a_lost_output():
+    # bit 4 set by the first decision never reached the circuit
+    table = with_search(synthetic(), [32, 0, 8, 12, 8, 9, 9])
+    with pytest.raises(MeasureError, match="lost"):
+        modulator.search_code(table, TCLK)
+    found, failed = modulator.figures(table, TCLK, 0.4)
+    assert "search_code" in failed and found["held_code"] == 9

@@ -54,3 +54,28 @@ def test_code_from_levels_rejects_unread_or_middle_levels():
         offset.code_from_levels([0.9, 0, 0, 0, 0, 0], 1.8)
     with pytest.raises(ValueError):
         offset.code_from_levels([0, 0, 0], 1.8)
+
+
+def _search_waveforms(words):
+    """Six trim waveforms holding each word for one clock from the first clock on."""
+    edges = offset.TRAMP + offset.TCLK * np.arange(len(words) + 1)
+    time = np.column_stack([edges[:-1], edges[1:] - 1e-9]).ravel()
+    trims = []
+    for bit in range(5, -1, -1):
+        levels = np.repeat([1.8 * ((word >> bit) & 1) for word in words], 2)
+        trims.append(levels)
+    return time, trims, offset.TRAMP + offset.TCLK * len(words)
+
+
+def test_search_word_reads_the_path_once_a_clock():
+    time, trims, done = _search_waveforms([32, 32, 48, 40, 44, 46, 45, 45])
+    assert offset.search_word(time, trims, done, 1.8) == 45
+
+
+def test_search_word_fails_on_a_lost_bit_or_a_missing_waveform():
+    time, trims, done = _search_waveforms([32, 0, 8, 12])
+    with pytest.raises(MeasureError):
+        offset.search_word(time, trims, done, 1.8)
+    time, trims, done = _search_waveforms([32, 16])
+    with pytest.raises(ValueError):
+        offset.search_word(time, trims[:5], done, 1.8)
