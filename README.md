@@ -124,6 +124,12 @@ bench against the specification's limits in `signoff/kauvet.limits.toml`. The la
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
 
+ngspice 45's d_cosim can drop a change of a logic output, depending on what stale heap memory
+holds (`doc/failures/cosim-lost-output.md`). The Makefile exports `MALLOC_PERTURB_=165` for
+every command it runs, which makes every change go out; a bench run by hand, outside make,
+needs the same variable. The benches that calibrate fail if the trim word takes a step that
+no decision makes.
+
 ## Repository
 
 | Folder | Contents |

@@ -75,6 +75,19 @@ FS (one bit) at all nine points, with held code 32 in each of its own calibratio
 commits after e761b7d change documents, plots and records, the calibration plot's reader and
 one shared helper of the placer tests; pytest on the last commit passes (196 tests).
 
+### Lost logic outputs, after C9
+
+| Run | What ran | Figures |
+|---|---|---|
+| C10 | CI on commit 23f249f, as the landing check ran it (its record, not a run made here) | exit 2 after 4921 s: `offset_trimmed_mc` 0.594 mV at sample 6, 2 of 16 samples outside 0.5 mV; every other part passed |
+| D14 | `CI=true bash .ci/run` in a fresh clone of 23f249f in /work/kauvet-ci, ended with the last session after the first offset samples | samples 1 to 7 held codes 36, 36, 36, 9, 9, 36 and 36 (C9: 34, 30, 34, 31, 31, 31, 33), trimmed up to 6.4 mV; the three corners equal to C9 |
+| D15 | D14's sample-4 deck run twice by hand with ngspice in two folders, then with its paths changed to C9's folder, then in D14's folder with `MALLOC_PERTURB_=165` | the first two: the same wrong path, 32, 0, 8, 12, 8, 9; the last two: waveforms byte for byte equal to C9's, path 32, 16, 24, 28, 30, 31 |
+| D16 | D14's deck under valgrind for 15 us | one fault only, in d_cosim: a comparison that depends on event memory made by realloc and never initialised (19 errors from 2 contexts) |
+| D17 | `signoff sim signoff/kauvet.toml offset --corner tt` through make, in a fresh clone of f239fa4 in D14's folder | all 17 results (tt and the 16 samples) equal to C9's in every printed digit; worst 0.2299 mV |
+
+The cause and the fix are in `doc/failures/cosim-lost-output.md`. C9's results stand: D17
+gives them again in the folder that failed.
+
 The crossings ran as `python3 benches/crossings.py modulator` and `python3 benches/crossings.py
 offset sndr` on the circuit of e761b7d, beside C9 (`runs/crossings-modulator.md`,
 `runs/crossings-offset-sndr.md`). late_bit_changes is 0 and the held code 32 at all five
