@@ -85,8 +85,10 @@ one shared helper of the placer tests; pytest on the last commit passes (196 tes
 | D16 | D14's deck under valgrind for 15 us | one fault only, in d_cosim: a comparison that depends on event memory made by realloc and never initialised (19 errors from 2 contexts) |
 | D17 | `signoff sim signoff/kauvet.toml offset --corner tt` through make, in a fresh clone of f239fa4 in D14's folder | all 17 results (tt and the 16 samples) equal to C9's in every printed digit; worst 0.2299 mV |
 
+| C11 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of 57b65ec in D14's folder, alone on the machine | 86.1 min (5167 s). pytest 203 passed. `signoff/ota1.toml`: SIGNOFF PASS. `signoff/kauvet.toml`: SIGNOFF PASS, spec 27 of 27 in 68.3 min, faults 4 of 4 in 14.9 min, goal trim_cover_sigma 22.771. Exit 0, `signoff/pending` empty. Every figure that the benches printed equals C9's, and the modulator bench now also prints search_code = 32 at each corner. |
+
 The cause and the fix are in `doc/failures/cosim-lost-output.md`. C9's results stand: D17
-gives them again in the folder that failed.
+and C11 give them again in the folder that failed.
 
 The crossings ran as `python3 benches/crossings.py modulator` and `python3 benches/crossings.py
 offset sndr` on the circuit of e761b7d, beside C9 (`runs/crossings-modulator.md`,
