@@ -15,10 +15,10 @@ except MeasureError as error:
     sys.exit(f"modulator: {error}")
 found, failed = modulator.figures(table, TCLK, VIN)
 # a search that the circuit did not follow (a logic output lost on its way) leaves no figure standing
-if "search_code" in failed:
-    sys.exit(f"modulator: {failed['search_code']}")
-if "held_code" in found and found["search_code"] != found["held_code"]:
-    sys.exit(f"modulator: the search ended on {found['search_code']} but the circuit holds {found['held_code']}")
+try:
+    modulator.calibrated_code(table, TCLK)
+except MeasureError as error:
+    sys.exit(f"modulator: {error}")
 for name, number in found.items():
     print(f"{name} = {number:.6g}")
 for name, reason in failed.items():

@@ -30,9 +30,7 @@ if run.returncode != 0 or not (folder / "modulator.dat").exists():
 try:
     table = modulator.read(folder / "modulator.dat")
     modulator.calibration_done(table)
-    code = modulator.held_code(table)
-    if modulator.search_code(table, TCLK) != code:
-        raise MeasureError("the circuit holds a word that its search did not end on")
+    code = modulator.calibrated_code(table, TCLK)
 except MeasureError as error:
     sys.exit(f"sndr: {error}")
 print(f"held_code = {code}")

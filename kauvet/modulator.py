@@ -107,15 +107,21 @@ def error_split(table, tclk, vin, cycles=256):
     return split.conversion_split(out1, (bits + 1) // 2, vref, vin, B1)
 
 
-def held_code(table):
+def _codes_at(table, instants):
+    """The trim word at each instant; every trim level there must be a logic level."""
     vdd = _column(table, "v(vdd)")[-1]
-    code = 0
+    codes = np.zeros(len(instants), dtype=int)
     for bit in range(5, -1, -1):
-        level = _column(table, f"v({TOP}trim{bit})")[-1]
-        if abs(level - vdd / 2) < 0.3 * vdd:
+        level = np.interp(instants, table["time"], _column(table, f"v({TOP}trim{bit})"))
+        if np.any(np.abs(level - vdd / 2) < 0.3 * vdd):
             raise MeasureError(f"trim{bit} is not at a logic level")
-        code = 2 * code + (1 if level > vdd / 2 else 0)
-    return code
+        codes = 2 * codes + (level > vdd / 2)
+    return codes
+
+
+def held_code(table):
+    """The trim word at the end of the run."""
+    return int(_codes_at(table, [table["time"][-1]])[0])
 
 
 def search_code(table, tclk):
@@ -123,19 +129,19 @@ def search_code(table, tclk):
     release to cal_done and checked as a search path, so that a logic output the circuit never
     saw fails here rather than pass as a different word.
     """
-    vdd = _column(table, "v(vdd)")[-1]
-    time = table["time"]
     instants = clock_edges(table, reset_release(table)) + tclk / 2
     instants = instants[instants < calibration_done(table)]
     if instants.size == 0:
         raise MeasureError("no clock between reset release and cal_done")
-    codes = np.zeros(instants.size, dtype=int)
-    for bit in range(5, -1, -1):
-        level = np.interp(instants, time, _column(table, f"v({TOP}trim{bit})"))
-        if np.any(np.abs(level - vdd / 2) < 0.3 * vdd):
-            raise MeasureError(f"trim{bit} is not at a logic level during the search")
-        codes = 2 * codes + (level > vdd / 2)
-    return measure.sar_path(codes)
+    return measure.sar_path(_codes_at(table, instants))
+
+
+def calibrated_code(table, tclk):
+    """The word the circuit holds at the end of the run, which must be the one its search ended on."""
+    code = held_code(table)
+    if search_code(table, tclk) != code:
+        raise MeasureError(f"the circuit holds {code}, a word that its search did not end on")
+    return code
 
 
 def startup_clocks(table, tclk):

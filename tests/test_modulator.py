@@ -185,3 +185,13 @@ def test_search_code_fails_on_a_lost_output():
         modulator.search_code(table, TCLK)
     found, failed = modulator.figures(table, TCLK, 0.4)
     assert "search_code" in failed and found["held_code"] == 9
+
+
+def test_calibrated_code_needs_the_search_to_end_on_the_held_word():
+    table = with_search(synthetic(), [32, 48, 40, 44, 46, 45, 45])
+    assert modulator.calibrated_code(table, TCLK) == 45
+    # the held word changed after cal_done, away from the word the search ended on
+    after = table["time"] > modulator.calibration_done(table) + 10 * TCLK
+    table[f"v({TOP}trim1)"] = np.where(after, VDD, table[f"v({TOP}trim1)"])
+    with pytest.raises(MeasureError, match="did not end on"):
+        modulator.calibrated_code(table, TCLK)
