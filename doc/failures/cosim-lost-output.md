@@ -8,14 +8,14 @@ library were byte for byte the same in both folders; only the paths in the deck 
 
 Cause. The trim word in the failing folder's sample 4 stepped 32, 0, 8, 12, 8, 9: the first
 decision cleared bit 5 but bit 4, which the RTL set in the same clock, never reached the
-circuit, and the gates of OTA1 sat at -9 mV instead of zero during the search, because cal
-itself had not arrived. valgrind on the deck reports one fault only, in ngspice 45's d_cosim
-code model: it decides which outputs changed by comparing the co-simulator's new values with
-XSPICE event memory that was grown by realloc and never initialised. Where that memory happens
-to hold the new value with strong strength, the change is dropped, and the XSPICE node keeps
-its old level. What the memory holds depends on the heap's history, so the same deck ran
-correctly in one folder and lost outputs in another; run twice in one folder it gave the same
-wrong bits both times.
+circuit, and the gates of OTA1 sat at -9 mV instead of zero during the search, which points to
+cal lost as well (cal itself was not saved). valgrind on the first 15 us of the deck reports
+one fault only, in ngspice 45's d_cosim code model: it decides which outputs changed by
+comparing the co-simulator's new values with XSPICE event memory that was grown by realloc and
+never initialised. Where that memory happens to hold the new value with strong strength, the
+change is dropped, and the XSPICE node keeps its old level. What the memory holds depends on
+the heap's history, so the same deck ran correctly in one folder and lost outputs in another;
+run twice in one folder it gave the same wrong bits both times.
 
 Fix.
 - The Makefile exports `MALLOC_PERTURB_=165`, so glibc fills every fresh and freed heap block
