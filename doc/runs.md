@@ -84,11 +84,11 @@ one shared helper of the placer tests; pytest on the last commit passes (196 tes
 | D15 | D14's sample-4 deck run twice by hand with ngspice in two folders, then with its paths changed to C9's folder, then in D14's folder with `MALLOC_PERTURB_=165` | the first two: the same wrong path, 32, 0, 8, 12, 8, 9; the last two: waveforms byte for byte equal to C9's, path 32, 16, 24, 28, 30, 31 |
 | D16 | D14's deck under valgrind for 15 us | one fault only, in d_cosim: a comparison that depends on event memory made by realloc and never initialised (19 errors from 2 contexts) |
 | D17 | `signoff sim signoff/kauvet.toml offset --corner tt` through make, in a fresh clone of f239fa4 in D14's folder | all 17 results (tt and the 16 samples) equal to C9's in every printed digit; worst 0.2299 mV |
-
 | C11 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of 57b65ec in D14's folder, alone on the machine | 86.1 min (5167 s). pytest 203 passed. `signoff/ota1.toml`: SIGNOFF PASS. `signoff/kauvet.toml`: SIGNOFF PASS, spec 27 of 27 in 68.3 min, faults 4 of 4 in 14.9 min, goal trim_cover_sigma 22.771. Exit 0, `signoff/pending` empty. Every figure that the benches printed equals C9's, and the modulator bench now also prints search_code = 32 at each corner. |
+| C12 | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of 99913ba in D14's folder, alone on the machine | 68.7 min (4121 s). pytest 204 passed. `signoff/ota1.toml`: SIGNOFF PASS. `signoff/kauvet.toml`: SIGNOFF PASS, spec 27 of 27 in 54.6 min, faults 4 of 4 in 12.1 min, goal trim_cover_sigma 22.771. Exit 0, `signoff/pending` empty. The figures read from its log and report (offset samples, worst 0.2299 mV at sample 1, untrimmed sigma 0.4031 mV, noise 5.578 to 6.534 uVrms, SNDR 94.69 to 96.09 dB) equal those recorded for C9 and C11; the other figures were not compared. |
 
-The cause and the fix are in `doc/failures/cosim-lost-output.md`. C9's results stand: D17
-and C11 give them again in the folder that failed.
+The cause and the fix are in `doc/failures/cosim-lost-output.md`. C9's results stand: D17,
+C11 and C12 give them again in the folder that failed.
 
 The crossings ran as `python3 benches/crossings.py modulator` and `python3 benches/crossings.py
 offset sndr` on the circuit of e761b7d, beside C9 (`runs/crossings-modulator.md`,
