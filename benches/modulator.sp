@@ -2,7 +2,7 @@ Kauvet modulator: whole circuit, calibration then a +0.4 V conversion
 .include $ROOT/circuits/kauvet_analog.spice
 .include $ROOT/circuits/kauvet.spice
 
-.param tclk=3.90625u tramp=10u vin=0.4
+.param tclk=3.90625u tramp=10u vin=0.4 chop=0
 .param trst={tramp+4.25*tclk}
 .param tstop={tramp+344*tclk}
 
@@ -27,13 +27,18 @@ Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
 Rrst rst_s rst_n 50
 
-xk vdd 0 inp inn vrefp vrefn iref clk rst_n bitstream cal_done kauvet
+* chop selects the chopped mode, a static input that rises with the supply
+Vchop chop_s 0 pwl(0 0 {tramp} {chop*vdd})
+Rchop chop_s chop 50
+
+xk vdd 0 inp inn vrefp vrefn iref clk rst_n chop bitstream cal_done kauvet
 Cbit bitstream 0 50f
 Cdone cal_done 0 50f
 
 
 .save v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn)
 .save v(xk.xa.out1p) v(xk.xa.out1n) v(xk.xa.out2p) v(xk.xa.out2n) v(xk.xa.vcmo)
+.save v(chop) v(xk.xa.cha) v(xk.xa.chb)
 .save v(xk.xa.trim5) v(xk.xa.trim4) v(xk.xa.trim3) v(xk.xa.trim2) v(xk.xa.trim1) v(xk.xa.trim0)
 .save i(vsupply)
 .tran 100n {tstop}
@@ -47,6 +52,6 @@ let power = -supply_current*supply_voltage*1e6
 echo "power_uw = $&power"
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.dat v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn) v(xk.xa.out1p) v(xk.xa.out1n) v(xk.xa.out2p) v(xk.xa.out2n) v(xk.xa.vcmo) v(xk.xa.trim5) v(xk.xa.trim4) v(xk.xa.trim3) v(xk.xa.trim2) v(xk.xa.trim1) v(xk.xa.trim0)
+wrdata modulator.dat v(clk) v(rst_n) v(bitstream) v(cal_done) v(vdd) v(vrefp) v(vrefn) v(xk.xa.out1p) v(xk.xa.out1n) v(xk.xa.out2p) v(xk.xa.out2n) v(xk.xa.vcmo) v(xk.xa.trim5) v(xk.xa.trim4) v(xk.xa.trim3) v(xk.xa.trim2) v(xk.xa.trim1) v(xk.xa.trim0) v(chop) v(xk.xa.chb)
 .endc
 .end

@@ -33,7 +33,7 @@ xint1 vdd 0 inp inn vrefp vrefn vrefn x1p x1n out1p out1n s1 s1d s1db s2 s2d s2d
 
 * OTA1 at mid-scale trim, with the noise input in series with its positive gate
 Vnoise g1p x1p dc 0 ac 1
-xota1 vdd 0 g1p x1n out1p out1n vcmo vbn vbnc vbp vbpc phi1 phi2 vdd 0 0 0 0 0 0 ota1
+xota1 vdd 0 g1p x1n out1p out1n vcmo vbn vbnc vbp vbpc phi1 phi2 vdd 0 0 0 0 0 0 vdd 0 ota1
 Cload1p out1p 0 0.5p
 Cload1n out1n 0 0.5p
 

@@ -25,7 +25,7 @@ Vp2cal2 p2cal2 0 dc 0 pulse(0 {vdd} 1.963u 20n 20n 1.888u {period})
 Irefhold irefhold 0 10u
 Crefhold irefhold 0 1p
 Xbhold vdd 0 irefhold vbnhold vbnchold vbphold vbpchold vcmohold bias
-Xohold vdd 0 iphold inhold ophold onhold vcmohold vbnhold vbnchold vbphold vbpchold p1hold p2hold trimhi trimlo trimlo trimlo trimlo trimlo trimlo ota1
+Xohold vdd 0 iphold inhold ophold onhold vcmohold vbnhold vbnchold vbphold vbpchold p1hold p2hold trimhi trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 ota1
 Vxphold iphold sphold dc 0 ac 0.5
 Vxnhold inhold snhold dc 0 ac -0.5
 Iiphold 0 iphold dc 0 ac 0
@@ -45,7 +45,7 @@ Icnhold 0 onhold dc 0 ac 0
 Irefint irefint 0 10u
 Crefint irefint 0 1p
 Xbint vdd 0 irefint vbnint vbncint vbpint vbpcint vcmoint bias
-Xoint vdd 0 ipint inint opint onint vcmoint vbnint vbncint vbpint vbpcint p1int p2int trimhi trimlo trimlo trimlo trimlo trimlo trimlo ota1
+Xoint vdd 0 ipint inint opint onint vcmoint vbnint vbncint vbpint vbpcint p1int p2int trimhi trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 ota1
 Vxpint ipint spint dc 0 ac 0.5
 Vxnint inint snint dc 0 ac -0.5
 Iipint 0 ipint dc 0 ac 0
@@ -65,7 +65,7 @@ Icnint 0 onint dc 0 ac 0
 Irefcal1 irefcal1 0 10u
 Crefcal1 irefcal1 0 1p
 Xbcal1 vdd 0 irefcal1 vbncal1 vbnccal1 vbpcal1 vbpccal1 vcmocal1 bias
-Xocal1 vdd 0 vcmi vcmi opcal1 oncal1 vcmocal1 vbncal1 vbnccal1 vbpcal1 vbpccal1 p1cal1 p2cal1 trimhi trimlo trimlo trimlo trimlo trimlo trimlo ota1
+Xocal1 vdd 0 vcmi vcmi opcal1 oncal1 vcmocal1 vbncal1 vbnccal1 vbpcal1 vbpccal1 p1cal1 p2cal1 trimhi trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 ota1
 XCfpcal1 oncal1 fpcal1 sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
 XCfncal1 opcal1 fncal1 sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
 Cwfpcal1 fpcal1 0 20f
@@ -79,7 +79,7 @@ Icncal1 0 oncal1 dc 0 ac 0
 Irefcal2 irefcal2 0 10u
 Crefcal2 irefcal2 0 1p
 Xbcal2 vdd 0 irefcal2 vbncal2 vbnccal2 vbpcal2 vbpccal2 vcmocal2 bias
-Xocal2 vdd 0 vcmi vcmi opcal2 oncal2 vcmocal2 vbncal2 vbnccal2 vbpcal2 vbpccal2 p1cal2 p2cal2 trimhi trimlo trimlo trimlo trimlo trimlo trimlo ota1
+Xocal2 vdd 0 vcmi vcmi opcal2 oncal2 vcmocal2 vbncal2 vbnccal2 vbpcal2 vbpccal2 p1cal2 p2cal2 trimhi trimlo trimlo trimlo trimlo trimlo trimlo vdd 0 ota1
 XCfpcal2 oncal2 fpcal2 sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
 XCfncal2 opcal2 fncal2 sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
 Cwfpcal2 fpcal2 0 20f

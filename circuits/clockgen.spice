@@ -1,6 +1,6 @@
-* clockgen: non-overlapping phases, delayed phases, DAC gating and comparator strobe
+* clockgen: non-overlapping phases, delayed phases, DAC gating, comparator strobe and chopper
 .subckt clockgen vdd vss clk bit cal strobe_en phi1 phi2 s1 s1d s1db s2 s2d s2db
-+ dacp dacpb dacn dacnb strobe
++ dacp dacpb dacn dacnb strobe chop cal_done cha chb
 
 * clock input, squared before it reaches the gates
 XMclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; light load on the bench clock
@@ -107,5 +107,50 @@ XMdnbn1 dacnb s2d dnb1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMdnbn2 dnb1 bitb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, 150 fF load
 XMdnp dacn dacnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 150 fF load
 XMdnn dacn dacnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 150 fF load
+
+* chopper clock: a divide by two that advances on the falling edge of phi2, which ends phase 2,
+* so the chopper changes state in the gap before phase 1 starts and holds through the clock.
+* It is reset to state A (chq low) whenever chop or cal_done is low. cal_done is low whenever
+* cal is high, so calibration runs in state A and chop low always leaves the calibrated state.
+XMchrnp1 chrst chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND of chop and cal_done, high to reset
+XMchrnp2 chrst cal_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND
+XMchrnn1 chrst chop rn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND, two in series
+XMchrnn2 rn1 cal_done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND, two in series
+XMchckp p2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; local complement of phi2 for the transmission gates
+XMchckn p2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; local complement of phi2
+
+* master: follows D = not chq while phi2 is high, holds from its fall
+XMcht1n ma phi2 chqb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input gate, open while phi2 is high
+XMcht1p ma p2b chqb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input gate
+XMchm1p1 mn1 ma vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NOR of ma and the reset, two in series
+XMchm1p2 mb chrst mn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NOR
+XMchm1n1 mb ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR
+XMchm1n2 mb chrst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR, reset clears mb
+XMchm2p mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; feedback inverter
+XMchm2n mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback inverter
+XMcht2n ma p2b mf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback gate, closed while phi2 is low
+XMcht2p ma phi2 mf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; feedback gate
+
+* slave: takes mb while phi2 is low, so chq = D from the falling edge of phi2
+XMcht3n sa p2b mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input gate, open while phi2 is low
+XMcht3p sa phi2 mb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input gate
+XMchs1p1 sn1 sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NOR of sa and the reset, two in series
+XMchs1p2 chq chrst sn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NOR
+XMchs1n1 chq sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR
+XMchs1n2 chq chrst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR, reset clears chq: state A
+XMchs2p chqb chq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; feedback inverter, and D of the master
+XMchs2n chqb chq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback inverter
+XMcht4n sa phi2 chqb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback gate, closed while phi2 is high
+XMcht4p sa p2b chqb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; feedback gate
+
+* chopper gate drivers: chb follows chq, cha its complement, two stages each
+XMchb1p chx chq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; first stage
+XMchb1n chx chq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; first stage
+XMchb2p chb chx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 12 um of switch gate and the wire to OTA1
+XMchb2n chb chx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the switch gates
+XMchb3p chy chqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; first stage
+XMchb3n chy chqb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; first stage
+XMchb4p cha chy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives 12 um of switch gate and the wire to OTA1
+XMchb4n cha chy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the switch gates
 
 .ends clockgen

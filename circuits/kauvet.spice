@@ -1,9 +1,9 @@
 * kauvet: second-order switched-capacitor delta-sigma modulator, top level
-.subckt kauvet vdd vss inp inn vrefp vrefn iref clk rst_n bitstream cal_done
+.subckt kauvet vdd vss inp inn vrefp vrefn iref clk rst_n chop bitstream cal_done
 
 xa vdd vss inp inn vrefp vrefn iref clk bitstream cal_done q
 + cal_a ota_reset_a int_reset_a strobe_en_a cal_done_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a
-+ trim_half_a kauvet_analog
++ trim_half_a chop kauvet_analog
 
 * calibration logic
 .model kauvet_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)

@@ -1,18 +1,34 @@
 * ota1: folded-cascode OTA with switched-capacitor CMFB and 6-bit offset trim
 .subckt ota1 vdd vss inp inn outp outn vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 trim_half
++ cha chb
 
 * input pair in its own well, each side in four units of a common-centroid row (ABBABAAB) between two dummies
-XM1_1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; 400 wide in all, for weak inversion, area for offset and flicker
-XM1_2 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 2 of 4
-XM1_3 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 3 of 4
-XM1_4 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 4 of 4
-XM2_1 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; matches XM1
-XM2_2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 2 of 4
-XM2_3 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 3 of 4
-XM2_4 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 4 of 4
+XM1_1 foldn g1 tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; 400 wide in all, for weak inversion, area for offset and flicker
+XM1_2 foldn g1 tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 2 of 4
+XM1_3 foldn g1 tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 3 of 4
+XM1_4 foldn g1 tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 4 of 4
+XM2_1 foldp g2 tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; matches XM1
+XM2_2 foldp g2 tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 2 of 4
+XM2_3 foldp g2 tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 3 of 4
+XM2_4 foldp g2 tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; unit 4 of 4
 
 XMD1 tail tail tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; a 100-wide pair unit, off, at the row's left end so that both end units see a neighbour
 XMD2 tail tail tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 ; a 100-wide pair unit at the right end
+
+* input chopper, between OTA1's inputs and the pair's gates; cha holds state A (the calibrated
+* one), chb state B. NMOS alone: the inputs sit at VCMI = 0.45 V, where a PMOS does not conduct
+* at 1.62 V.
+XM70 g1 cha inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 0.8 kohm at ss_cold, its pole with 1.2 pF of gate ten times above the crossover
+XM71 g2 cha inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XM70
+XM72 g1 chb inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XM70, state B
+XM73 g2 chb inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XM70, state B
+
+* output chopper, between the folding nodes and the cascodes' sources, so that the pair, the
+* folding sources and the trim DAC are inside it and the cascodes and XM10, XM11 outside
+XM74 foldp cha srcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 0.5 kohm at ss_cold, small beside the cascode's 1/gm
+XM75 foldn cha srcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XM74
+XM76 foldp chb srcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XM74, state B
+XM77 foldn chb srcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XM74, state B
 
 * tail, driven by the CMFB
 XM3 tail cmc vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=2 nf=12 ad=14.5 as=16.9167 pd=103.48 ps=120.7267 ; 24 uA at the vbp density, short so that its gate does not swamp the CMFB sense capacitors
@@ -22,14 +38,14 @@ XM4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=77 l=16 nf=4 ad=11.165 as=16.747
 XM5 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=77 l=16 nf=4 ad=11.165 as=16.7475 pd=78.16 ps=117.24 ; matches XM4
 
 * cascodes
-XM6 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for low saturation voltage at the bottom of the swing
-XM7 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches XM6
+XM6 outp vbnc srcp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for low saturation voltage at the bottom of the swing
+XM7 outn vbnc srcn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches XM6
 XM8 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; wide for low saturation voltage at the top of the swing
 XM9 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; matches XM8
 
 * output current sources
-XM10 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=12 ad=14.5 as=16.9167 pd=103.48 ps=120.7267 ; 12 uA, long for low flicker
-XM11 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=4 nf=12 ad=14.5 as=16.9167 pd=103.48 ps=120.7267 ; matches XM10
+XM10 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=10 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38 ; 12 uA at the vbp density, outside the chopper: six times the area for about 0.1 mV of offset at the input
+XM11 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=10 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38 ; matches XM10
 
 * output load for the holding and calibration phases
 XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; sets the loop bandwidth when the integrator load is light

@@ -58,7 +58,7 @@ xclock vdd 0 clk bit cal strobe_en phi1 phi2 s1 s1d s1db s2 s2d s2db dacp dacpb 
 xint1 vdd 0 inp inn vrefp vrefn vrefn x1p x1n out1p out1n s1 s1d s1db s2 s2d s2db
 + dacp dacpb dacn dacnb cal ota_reset int_reset integrator1
 xota1 vdd 0 x1p x1n out1p out1n vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
-+ 0 ota1
++ 0 vdd 0 ota1
 xint2 vdd 0 out1p out1n vrefp vrefn vrefn vcmo x2p x2n out2p out2n s1 s1d s1db s2 s2d s2db
 + dacp dacpb dacn dacnb int_reset integrator2
 xota2 vdd 0 x2p x2n out2p out2n vcmo vbn vbnc vbp vbpc phi1 phi2 ota2

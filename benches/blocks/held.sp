@@ -45,7 +45,7 @@ xint1 vdd 0 inp inn vrefp vrefn vrefn x1p x1n out1p out1n s1 s1d s1db s2 s2d s2d
 + dacp dacpb dacn dacnb cal ota_reset int_reset integrator1
 Vnoise1 g1p x1p dc 0 ac 1
 xota1 vdd 0 g1p x1n out1p out1n vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
-+ 0 ota1
++ 0 vdd 0 ota1
 xint2 vdd 0 out1p out1n vrefp vrefn vrefn vcmo x2p x2n out2p out2n s1 s1d s1db s2 s2d s2db
 + dacp dacpb dacn dacnb int_reset integrator2
 Vnoise2 g2p x2p dc 0 ac 0
