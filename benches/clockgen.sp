@@ -1,9 +1,9 @@
-Kauvet clockgen: comparator strobe pulses through calibration and conversion
+Kauvet clockgen: comparator strobe and chopper clock through calibration and conversion
 .include $ROOT/circuits/kauvet_analog.spice
 
 .param tclk=3.90625u tramp=10u
 .param trst={tramp+4.25*tclk}
-.param tstop={tramp+100*tclk}
+.param tstop={tramp+100*tclk} tchop={tramp+93.5*tclk}
 
 * supply ramp, then the clock with 5 ns edges and reset released 4 clocks later
 Vsupply vdd_s 0 pwl(0 0 {tramp} {vdd})
@@ -21,14 +21,22 @@ Vcmpn cmpn 0 {0.9}
 
 * the blocks under test, their logic buffers and the comparator that the strobe clocks
 xclock vdd 0 clk q cal strobe_en phi1 phi2 s1 s1d s1db s2 s2d s2db dacp dacpb dacn dacnb strobe
-+ clockgen
++ chop_b cal_done cha chb clockgen
 xcmp vdd 0 cmpp cmpn strobe q qb comparator
 xbufcal vdd 0 cal_a cal logicbuf
 xbufen vdd 0 strobe_en_a strobe_en logicbuf
 
+* chop is high from the supply ramp, so the chopper must wait for cal_done, and falls half a
+* clock before an edge, 13 or 14 clocks after cal_done
+Vchop chop_s 0 pwl(0 0 {tramp} {vdd} {tchop} {vdd} {tchop+1n} 0)
+Rchop chop_s chop 50
+xbufchop vdd 0 chop chop_b logicbuf
+
 * switch gates of both integrators and both CMFB circuits as lumped loads
 Cphi1 phi1 0 100f
 Cphi2 phi2 0 100f
+Ccha cha 0 60f
+Cchb chb 0 60f
 Cs1 s1 0 300f
 Cs1d s1d 0 300f
 Cs1db s1db 0 300f
@@ -51,12 +59,13 @@ aout [cal_done_d strobe_en_d cal_d] [cal_done strobe_en_a cal_a] clk_out
 Cdone cal_done 0 50f
 
 .save v(clk) v(rst_n) v(cal_done) v(vdd) v(strobe) v(q) v(cal) v(s2) v(cmpp) v(cmpn)
+.save v(s1) v(chop) v(cha) v(chb)
 .tran 10n {tstop}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata clockgen.dat v(clk) v(rst_n) v(cal_done) v(vdd) v(strobe) v(q) v(cal) v(s2) v(cmpp) v(cmpn)
+wrdata clockgen.dat v(clk) v(rst_n) v(cal_done) v(vdd) v(strobe) v(q) v(cal) v(s2) v(cmpp) v(cmpn) v(s1) v(chop) v(cha) v(chb)
 .endc
 .end

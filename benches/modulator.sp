@@ -27,8 +27,16 @@ Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
 Rrst rst_s rst_n 50
 
-* chop selects the chopped mode, a static input that rises with the supply
-Vchop chop_s 0 pwl(0 0 {tramp} {chop*vdd})
+* chop = 1 selects the chopped mode from power-up. chop = 2 changes mode four times early in the
+* 256 decisions that follow cal_done (near clock 80): unchopped from clock 87.25, chopped from
+* 93.25, unchopped from 96.25 and chopped from 100.25 to the end, each a quarter clock into
+* phase 1. Both falls find the chopper in state B.
+.param chopped={min(chop, 1)*vdd} moving={max(chop-1, 0)*vdd}
+Vchop chop_s 0 pwl(0 0 {tramp} {chopped} {tramp+87.25*tclk} {chopped}
++ {tramp+87.25*tclk+1n} {chopped-moving} {tramp+93.25*tclk} {chopped-moving}
++ {tramp+93.25*tclk+1n} {chopped} {tramp+96.25*tclk} {chopped}
++ {tramp+96.25*tclk+1n} {chopped-moving} {tramp+100.25*tclk} {chopped-moving}
++ {tramp+100.25*tclk+1n} {chopped})
 Rchop chop_s chop 50
 
 xk vdd 0 inp inn vrefp vrefn iref clk rst_n chop bitstream cal_done kauvet

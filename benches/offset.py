@@ -1,4 +1,5 @@
-"""Offset bench: runs the product's calibration, then the nulling servo at four trim codes."""
+"""Offset bench: runs the product's calibration, then the nulling servo at the held word in both
+modes and at three more codes."""
 import os
 import sys
 from pathlib import Path
@@ -32,9 +33,15 @@ try:
     trims = [table[f"v(xa.trim{bit})"] for bit in range(5, -1, -1)]
     if offset.search_word(time, trims, done, supply) != code:
         raise ValueError("the circuit holds a word that its search did not end on")
+    pulses, stuck = offset.chopper_states(time, table["v(xa.chb)"], supply)
+    if pulses < 14:
+        raise ValueError(f"the chopper took state B {pulses} times in a segment of 30 clocks")
+    if stuck:
+        raise ValueError("the chopper was in state B while chop was low")
     results = offset.figures(offset.segment_offsets_mv(time, table["gates"]))
 except ValueError as error:
     sys.exit(f"offset: {error}")
 print(f"held_code = {code:.0f}")
+print(f"chopper_pulses = {pulses}")
 for name, number in results.items():
     print(f"{name} = {number:.5g}")

@@ -70,3 +70,74 @@ def figures(table, tclk):
         "start_delay_max_ns": late * 1e9,
         "overlap_ns": overlap * 1e9,
     }
+
+
+def _changes(time, values, level):
+    """Times at which values cross level, either way, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or not np.all(np.isfinite(values)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("a waveform is not finite, differs in length from time, or time does not rise")
+    above = values > level
+    steps = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1, v0, v1 = time[steps], time[steps + 1], values[steps], values[steps + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def chopper_figures(table, tclk):
+    """Chopper clock figures: idle through calibration, one change a clock in the gap between
+    phase 2 and phase 1 while chop is high, and state A once chop has fallen.
+
+    chop is high from the start, so every change of chb before cal_done is wrong. The chopper
+    must not move between cal_done and the next rising clock edge, and from there until chop
+    falls each clock from one rising edge to the next must hold exactly one change of chb. after_phase2_ns is the least time from s2 falling to the first of cha and
+    chb crossing mid-supply, before_phase1_ns the least time from the later of the two crossings
+    to s1 rising. left_in_b is 1 if chb is high anywhere from 20 ns after chop falls.
+    """
+    time = _column(table, "time")
+    half = _column(table, "v(vdd)")[-1] / 2
+    done = measure.first_crossing(time, _column(table, "v(cal_done)"), half)
+    chop_fall = measure.first_crossing(time, _column(table, "v(chop)"), half, rising=False, after=done)
+    cha_changes = _changes(time, _column(table, "v(cha)"), half)
+    chb = _column(table, "v(chb)")
+    chb_changes = _changes(time, chb, half)
+    s2_starts, s2_ends = measure.pulses(time, _column(table, "v(s2)"), half)
+    s1_starts, _ = measure.pulses(time, _column(table, "v(s1)"), half)
+
+    clock = _column(table, "v(clk)") > half
+    rises = time[np.nonzero(~clock[:-1] & clock[1:])[0] + 1]
+    rises = rises[(rises > done) & (rises < chop_fall)]
+    if rises.size < 3:
+        raise MeasureError("fewer than two whole clocks with the chopper running")
+
+    missed = int(np.any((chb_changes >= done) & (chb_changes < rises[0])))
+    after_phase2 = np.inf
+    before_phase1 = np.inf
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = chb_changes[(chb_changes >= first) & (chb_changes < second)]
+        if inside.size != 1:
+            missed += 1
+            continue
+        near = cha_changes[np.abs(cha_changes - inside[0]) < 0.1 * tclk]
+        if near.size != 1:
+            missed += 1
+            continue
+        earlier, later = min(near[0], inside[0]), max(near[0], inside[0])
+        ended = s2_ends[np.abs(s2_ends - first) < tclk / 4]
+        started = s1_starts[(s1_starts > first) & (s1_starts < first + tclk / 2)]
+        if ended.size != 1 or started.size != 1:
+            raise MeasureError(f"no single phase 2 end and phase 1 start in the clock at {first * 1e6:.3f} us")
+        after_phase2 = min(after_phase2, float(earlier - ended[0]))
+        before_phase1 = min(before_phase1, float(started[0] - later))
+
+    settled = time >= chop_fall + 20e-9
+    if not np.any(settled):
+        raise MeasureError("the waveform ends before chop has fallen")
+    return {
+        "chop_cal_changes": int(np.count_nonzero(chb_changes < done)),
+        "chop_clocks": int(rises.size - 1),
+        "chop_missed": missed,
+        "chop_after_phase2_ns": after_phase2 * 1e9,
+        "chop_before_phase1_ns": before_phase1 * 1e9,
+        "chop_left_in_b": int(np.any(chb[settled] > half)),
+    }

@@ -8,7 +8,9 @@ TRAMP = 10e-6
 START = TRAMP + 84 * TCLK          # the bench holds the word from here, after calibration
 SEGMENT = 30 * TCLK                # servo time at each code
 WINDOW = 4 * TCLK                  # the servo is averaged over the last clocks of a segment
-SEQUENCE = ("held", "mid", "low", "high")   # codes held, 32, 0 and 63
+# the held word unchopped, chopped, and unchopped again after chop fell at an odd clock count,
+# then codes 32, 0 and 63
+SEQUENCE = ("held", "chopped", "after", "mid", "low", "high")
 END = START + len(SEQUENCE) * SEGMENT
 
 
@@ -37,6 +39,9 @@ def figures(offsets):
     return {
         "trimmed_mv": abs(offsets["held"]),
         "trimmed_signed_mv": offsets["held"],
+        "trimmed_chopped_mv": abs(offsets["chopped"]),
+        "trimmed_chopped_signed_mv": offsets["chopped"],
+        "trimmed_after_chop_mv": abs(offsets["after"]),
         "untrimmed_mv": offsets["mid"],
         "trim_half_range_mv": abs(offsets["high"] - offsets["low"]) / 2,
     }
@@ -52,3 +57,16 @@ def search_word(time, trims, done, supply):
     codes = [code_from_levels([float(np.interp(instant, time, trim)) for trim in trims], supply)
              for instant in instants]
     return measure.sar_path(codes)
+
+
+def chopper_states(time, chb, supply):
+    """Chopper state B pulses in the chopped segment, and whether state B shows in the unchopped
+    segments that measure (the held one, and the second half of the one after chop fell)."""
+    chopped = START + SEGMENT
+    after = START + 2 * SEGMENT
+    starts, ends = measure.pulses(time, chb, supply / 2)
+    inside = (starts >= chopped) & (ends <= after + TCLK)
+    held = (starts < chopped) & (ends > START)
+    settled = (ends > after + SEGMENT / 2) & (starts < after + SEGMENT)
+    stuck = np.interp([START, after + SEGMENT], time, chb) > supply / 2
+    return int(np.count_nonzero(inside)), bool(np.any(held) or np.any(settled) or np.any(stuck))

@@ -125,3 +125,69 @@ def test_figures_reject_a_missing_column():
     table["v(strobe)"][:] = 0.0
     with pytest.raises(MeasureError):
         clockgen.figures(table, TCLK)
+
+
+def chopper_bench(delay=3e-9, skip=None, early=False, stuck=False, odd=True):
+    """A synthetic chopper waveform: cal_done at 60.5 us, chop high from the start until 90.5 us
+    (seven changes, so an unreset divider would be left in state B) or 94.5 us (eight).
+
+    Phase 2 holds while the clock is low and ends at each rising edge, phase 1 starts 12 ns
+    after it, and chb changes `delay` after each rising edge from the first one after cal_done.
+    """
+    time = np.arange(0, 100e-6, STEP)
+    clk = square(time, 0.0, TCLK, TCLK / 2)
+    phase2 = square(time, TCLK / 2 + 2e-9, TCLK, TCLK / 2 - 2e-9)
+    phase1 = square(time, PHASE2, TCLK, TCLK / 2 - PHASE2)
+    chop_fall = 90.5e-6 if odd else 94.5e-6
+    state = np.zeros_like(time)
+    rises = [edge for edge in np.arange(0, 100e-6, TCLK) if 60e-6 < edge < chop_fall]
+    for index, edge in enumerate(rises):
+        if skip is not None and index == skip:
+            continue
+        state[time >= edge + delay] = 1 - state[np.searchsorted(time, edge + delay) - 1]
+    if early:
+        state[(time > 61e-6) & (time < 62e-6)] = 1 - state[(time > 61e-6) & (time < 62e-6)]
+    if not stuck:
+        state[time > chop_fall + 5e-9] = 0
+    chb = state * VDD
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(clk)": clk,
+        "v(cal_done)": np.where(time > 60.5e-6, VDD, 0.0),
+        "v(chop)": np.where(time < chop_fall, VDD, 0.0),
+        "v(s2)": phase2,
+        "v(s1)": phase1,
+        "v(chb)": chb,
+        "v(cha)": VDD - chb,
+    }
+
+
+def test_chopper_figures_of_a_good_divider():
+    found = clockgen.chopper_figures(chopper_bench(), TCLK)
+    assert found["chop_cal_changes"] == 0
+    assert found["chop_clocks"] == 6
+    assert found["chop_missed"] == 0
+    assert found["chop_after_phase2_ns"] == pytest.approx(3, abs=0.6)
+    assert found["chop_before_phase1_ns"] == pytest.approx(9, abs=0.6)
+    assert found["chop_left_in_b"] == 0
+
+
+def test_chopper_figures_see_a_missed_change_an_early_one_and_a_stuck_state():
+    assert clockgen.chopper_figures(chopper_bench(skip=3), TCLK)["chop_missed"] >= 1
+    assert clockgen.chopper_figures(chopper_bench(early=True), TCLK)["chop_missed"] >= 1
+    assert clockgen.chopper_figures(chopper_bench(stuck=True), TCLK)["chop_left_in_b"] == 1
+
+
+def test_chopper_change_inside_a_phase_has_a_negative_margin():
+    late = clockgen.chopper_figures(chopper_bench(delay=20e-9), TCLK)
+    assert late["chop_before_phase1_ns"] == pytest.approx(-8, abs=0.6)
+    early = clockgen.chopper_figures(chopper_bench(delay=1e-9), TCLK)
+    assert early["chop_after_phase2_ns"] == pytest.approx(1, abs=0.6)
+
+
+def test_chopper_figures_reject_a_missing_column():
+    table = chopper_bench()
+    del table["v(cha)"]
+    with pytest.raises(MeasureError):
+        clockgen.chopper_figures(table, TCLK)

@@ -6,7 +6,7 @@ from kauvet.measure import MeasureError
 
 
 def servo_trace(levels_mv):
-    time = np.arange(0, offset.START + 4 * offset.SEGMENT, offset.TCLK / 20)
+    time = np.arange(0, offset.START + len(offset.SEQUENCE) * offset.SEGMENT, offset.TCLK / 20)
     servo = np.zeros_like(time)
     for index, level in enumerate(levels_mv):
         begin = offset.START + index * offset.SEGMENT
@@ -15,19 +15,24 @@ def servo_trace(levels_mv):
 
 
 def test_offsets_per_code():
-    time, servo = servo_trace([0.2, -1.5, -8.0, 7.0])
+    time, servo = servo_trace([0.2, -0.09, 0.05, -1.5, -8.0, 7.0])
     found = offset.segment_offsets_mv(time, servo)
     assert found["held"] == pytest.approx(0.2)
+    assert found["chopped"] == pytest.approx(-0.09)
+    assert found["after"] == pytest.approx(0.05)
     assert found["mid"] == pytest.approx(-1.5)
     figures = offset.figures(found)
     assert figures["trimmed_mv"] == pytest.approx(0.2)
     assert figures["trimmed_signed_mv"] == pytest.approx(0.2)
+    assert figures["trimmed_chopped_mv"] == pytest.approx(0.09)
+    assert figures["trimmed_chopped_signed_mv"] == pytest.approx(-0.09)
+    assert figures["trimmed_after_chop_mv"] == pytest.approx(0.05)
     assert figures["untrimmed_mv"] == pytest.approx(-1.5)
     assert figures["trim_half_range_mv"] == pytest.approx(7.5)
 
 
 def test_trimmed_is_a_magnitude_and_range_order_free():
-    time, servo = servo_trace([-0.3, 1.0, 7.0, -8.0])
+    time, servo = servo_trace([-0.3, 0.4, -0.1, 1.0, 7.0, -8.0])
     figures = offset.figures(offset.segment_offsets_mv(time, servo))
     assert figures["trimmed_mv"] == pytest.approx(0.3)
     assert figures["trimmed_signed_mv"] == pytest.approx(-0.3)
@@ -35,8 +40,8 @@ def test_trimmed_is_a_magnitude_and_range_order_free():
 
 
 def test_short_trace_fails():
-    time, servo = servo_trace([0.2, -1.5, -8.0, 7.0])
-    keep = time < offset.START + 2.5 * offset.SEGMENT
+    time, servo = servo_trace([0.2, -0.09, 0.05, -1.5, -8.0, 7.0])
+    keep = time < offset.START + 4.5 * offset.SEGMENT
     with pytest.raises(MeasureError):
         offset.segment_offsets_mv(time[keep], servo[keep])
 
@@ -79,3 +84,40 @@ def test_search_word_fails_on_a_lost_bit_or_a_missing_waveform():
     time, trims, done = _search_waveforms([32, 16])
     with pytest.raises(ValueError):
         offset.search_word(time, trims[:5], done, 1.8)
+
+
+def _chopper_trace(first_b, last_b, also=()):
+    """chb high for every other clock from clock first_b to last_b of the chopped segment."""
+    time = np.arange(0, offset.END, offset.TCLK / 20)
+    chb = np.zeros_like(time)
+    start = offset.START + offset.SEGMENT
+    for clock in range(first_b, last_b, 2):
+        chb[(time > start + (clock + 0.1) * offset.TCLK) & (time < start + (clock + 0.9) * offset.TCLK)] = 1.8
+    for begin in also:
+        chb[(time > begin) & (time < begin + 0.8 * offset.TCLK)] = 1.8
+    return time, chb
+
+
+def test_chopper_pulses_are_counted_in_the_chopped_segment():
+    time, chb = _chopper_trace(1, 31)
+    assert offset.chopper_states(time, chb, 1.8) == (15, False)
+
+
+def test_chopper_left_in_state_b_is_caught():
+    late = offset.START + 3 * offset.SEGMENT - 2 * offset.TCLK
+    time, chb = _chopper_trace(1, 31, also=[late])
+    assert offset.chopper_states(time, chb, 1.8) == (15, True)
+    early = offset.START + 0.5 * offset.SEGMENT
+    time, chb = _chopper_trace(1, 31, also=[early])
+    assert offset.chopper_states(time, chb, 1.8) == (15, True)
+
+
+def test_chopper_that_never_ran_counts_none():
+    time, chb = _chopper_trace(0, 0)
+    assert offset.chopper_states(time, chb, 1.8) == (0, False)
+
+
+def test_chopper_stuck_in_state_b_to_the_end_is_caught():
+    time, chb = _chopper_trace(1, 31)
+    chb[time > offset.START + 2 * offset.SEGMENT + offset.TCLK / 2] = 1.8
+    assert offset.chopper_states(time, chb, 1.8)[1] is True
