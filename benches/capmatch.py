@@ -10,7 +10,7 @@ if not netlist or not os.path.exists(netlist):
 with open(netlist) as handle:
     totals = capmatch.net_capacitance(handle.read(), "ota1")
 try:
-    for name, (first, second) in capmatch.PAIRS.items():
-        print(f"{name}_pct = {capmatch.mismatch_pct(totals, first, second):.4g}")
+    for name, pairs in capmatch.PATHS.items():
+        print(f"{name}_pct = {capmatch.worst_pct(totals, pairs):.4g}")
 except ValueError as error:
     sys.exit(f"capmatch: {error}")

@@ -44,8 +44,14 @@ XM8 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd
 XM9 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; matches XM8
 
 * output current sources
-XM10 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=10 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38 ; 12 uA at the vbp density, outside the chopper: six times the area for about 0.1 mV of offset at the input
-XM11 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=10 nf=20 ad=36.25 as=39.875 pd=255.8 ps=281.38 ; matches XM10
+XM10_1 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=10 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 ; 12 uA at the vbp density, four units cross-coupled with those of XM11, outside the chopper: six times the area for about 0.1 mV of offset at the input
+XM10_2 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=10 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 ; unit 2 of 4
+XM10_3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=10 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 ; unit 3 of 4
+XM10_4 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=10 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 ; unit 4 of 4
+XM11_1 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=10 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 ; matches XM10_1
+XM11_2 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=10 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 ; unit 2 of 4
+XM11_3 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=10 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 ; unit 3 of 4
+XM11_4 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=62.5 l=10 nf=5 ad=10.875 as=10.875 pd=76.74 ps=76.74 ; unit 4 of 4
 
 * output load for the holding and calibration phases
 XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; sets the loop bandwidth when the integrator load is light

@@ -1,7 +1,13 @@
 """Capacitance balance of paired nets in an extracted netlist."""
 from kauvet.spice import logical_lines, value
 
-PAIRS = {"in": ("inp", "inn"), "fold": ("foldp", "foldn"), "out": ("outp", "outn")}
+# The chopper splits the input path at its gate switches and the folding path at its output
+# switches, so each of those paths is judged by the worse of its two net pairs.
+PATHS = {
+    "in": (("inp", "inn"), ("g1", "g2")),
+    "fold": (("foldp", "foldn"), ("srcp", "srcn")),
+    "out": (("outp", "outn"),),
+}
 
 
 def net_capacitance(text, subckt=None):
@@ -33,3 +39,8 @@ def mismatch_pct(totals, first, second):
                          + " (a schematic netlist has none; the core must be drawn and extracted)")
     a, b = totals[first], totals[second]
     return abs(a - b) / ((a + b) / 2) * 100
+
+
+def worst_pct(totals, pairs):
+    """Largest mismatch over a path's net pairs, in percent."""
+    return max(mismatch_pct(totals, first, second) for first, second in pairs)

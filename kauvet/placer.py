@@ -762,8 +762,9 @@ def place(core, settings=None, log=None):
     size = max(core.outline) / core.grid
     warned = set()
 
-    # Too few chain points can make a feasible core look infeasible, so the first two passes add one
-    # segment to every hop until both succeed or the count reaches its largest value.
+    # Too few chain points can make a feasible core look infeasible, and the branch and bound can stall
+    # at one count where the next solves in seconds, so the first two passes add one segment to every
+    # hop until both succeed or the count reaches its largest value.
     most = max(settings.segments, settings.most_segments)
     for count in range(settings.segments, most + 1):
         segments = {net: [count] * (len(core.net_pins(net)) - 1) for net in core.paired_nets()}
@@ -789,6 +790,9 @@ def place(core, settings=None, log=None):
             if count == most:
                 raise Infeasible(f"infeasible: no placement and routing keeps to the outline, spacing, "
                                  f"symmetry and equal lengths with up to {count} segments a hop") from None
+        except NoAnswer:
+            if count == most:
+                raise
 
     # Pass 3 repeats in windows around its last answer while the wire gets shorter.
     best, seconds = placed, 0.0

@@ -369,6 +369,21 @@ proc build_group {name rows channels pins rails risers {full 0}} {
         }
     }
 
+    # pins run their track out to the box edge, ahead of the risers, which may join a track that holds a pin alone
+    set pinlist {}
+    foreach pin $pins {
+        lassign $pin net side k
+        set key $k,$net
+        set ty [dict get $track_y $key]
+        if {$side eq "left"} {
+            dict lappend extent $key 0.0
+            lappend pinlist [list $net 0.0 $ty]
+        } else {
+            dict lappend extent $key $width
+            lappend pinlist [list $net $width $ty]
+        }
+    }
+
     # risers in the side margins
     set riser_x [dict create]
     set i 0
@@ -403,21 +418,6 @@ proc build_group {name rows channels pins rails risers {full 0}} {
         set ys [lsort -real $ys]
         if {[llength $ys] < 2} { error "$name: riser for $net reaches one channel only" }
         rect metal4 [expr {$rx - 0.25}] [expr {[lindex $ys 0] - 0.21}] [expr {$rx + 0.25}] [expr {[lindex $ys end] + 0.21}]
-    }
-
-    # pins run their track out to the box edge
-    set pinlist {}
-    foreach pin $pins {
-        lassign $pin net side k
-        set key $k,$net
-        set ty [dict get $track_y $key]
-        if {$side eq "left"} {
-            dict lappend extent $key 0.0
-            lappend pinlist [list $net 0.0 $ty]
-        } else {
-            dict lappend extent $key $width
-            lappend pinlist [list $net $width $ty]
-        }
     }
 
     # rails over the tracks of nets that leave the group
@@ -479,11 +479,12 @@ mos_cell tail_source pfet 8.335 2 12
 mos_cell fold_source nfet 19.25 16 4
 mos_cell n_cascode nfet 20 0.5 1
 mos_cell p_cascode pfet 20 0.5 2
-mos_cell p_source pfet 8.335 4 12
+mos_cell p_source pfet 12.5 10 5
 mos_cell n_switch nfet 0.42 0.15 1
 mos_cell p_inverter pfet 0.84 0.15 1
 mos_cell p_switch pfet 0.42 0.15 1
 mos_cell n_pass nfet 2 0.15 1
+mos_cell fold_switch nfet 4 0.15 1
 mos_cell p_pass pfet 2 0.15 1
 mos_cell dac_bias pfet 1 4 1
 mos_cell dac_unit nfet 1 8 1
@@ -491,10 +492,10 @@ cap_cell load_cap 20 20
 cap_cell sense_cap 7 7
 cap_cell refresh_cap 10 10
 
-# Input pair, common centroid ABBABAAB between two dummies; A is XM2 (inn, foldp), B is XM1 (inp, foldn)
+# Input pair, common centroid ABBABAAB between two dummies; A is XM2 (g2, foldp), B is XM1 (g1, foldn)
 
-set a_unit {g inn sd {tail foldp} b tail}
-set b_unit {g inp sd {tail foldn} b tail}
+set a_unit {g g2 sd {tail foldp} b tail}
+set b_unit {g g1 sd {tail foldn} b tail}
 set dummy_unit {g tail sd {tail tail} b tail}
 set pattern {a b b a b a a b}
 set count [dict create a 0 b 0]
@@ -509,10 +510,48 @@ foreach side $pattern {
 lappend row [list XMD2 input_unit 1 $dummy_unit]
 build_group pair [list $row] {
     {{=tail} {foldp} {=tail} {foldn} {tail}}
-    {{tail} {inn} {=tail} {inp} {=tail}}
+    {{tail} {g2} {=tail} {g1} {=tail}}
 } {
-    {foldp left 0} {foldn right 0} {inn left 1} {inp right 1}
+    {foldp left 0} {foldn right 0} {g2 left 1} {g1 right 1}
 } {tail} {left {} right {}} 1
+
+# Choppers, each row mirrored about the pair's axis so that the two switches of one state face
+# each other. The gate nets cross between the halves and the inputs stay on their own, because
+# the gates carry the pair and the inputs little else. Each crossing net has vss shields above
+# and below, so both see the same neighbours, and two shields under the input track keep the
+# pins on each side a wire's spacing apart.
+
+build_group inchop {
+    {
+        {XM71 n_pass 0 {g cha sd {g2 inn} b vss}}
+        {XM72 n_pass 0 {g chb sd {inn g1} b vss}}
+        {XM73 n_pass 1 {g chb sd {inp g2} b vss}}
+        {XM70 n_pass 1 {g cha sd {g1 inp} b vss}}
+    }
+} {
+    {{=vss} {g2} {=vss} {g1} {=vss} {=vss} {inn inp}}
+    {{vss} {cha} {chb}}
+} {
+    {g2 left 0} {g1 right 0} {inn left 0} {inp right 0}
+} {vss cha chb} {left {} right {}}
+
+# The folding nodes cross in the same way, and the cascode sources stay on their own halves.
+# On each side the folding node's pin is above the cascode source's, as it is on the NMOS stack,
+# so that the routes of the two nets nest.
+
+build_group outchop {
+    {
+        {XM74 fold_switch 0 {g cha sd {foldp srcp} b vss}}
+        {XM77 fold_switch 0 {g chb sd {srcp foldn} b vss}}
+        {XM76 fold_switch 1 {g chb sd {srcn foldp} b vss}}
+        {XM75 fold_switch 1 {g cha sd {foldn srcn} b vss}}
+    }
+} {
+    {{srcp srcn} {=vss} {=vss} {foldp} {=vss} {foldn} {=vss}}
+    {{vss} {cha} {chb}}
+} {
+    {foldp left 0} {foldn right 0} {srcp left 0} {srcn right 0}
+} {vss cha chb} {left {} right {}}
 
 # Tail
 
@@ -524,29 +563,40 @@ build_group tail {
 } {} {vdd tail cmc} {left {} right {}}
 
 # Folding sources under the NMOS cascodes
+# Empty tracks keep the pins on each side a wire's spacing apart.
 
 build_group nstack {
     {{XM4 fold_source 0 {g vbn sd {vss foldp} b vss}} {XM5 fold_source 1 {g vbn sd {vss foldn} b vss}}}
-    {{XM6 n_cascode 0 {g vbnc sd {foldp outp} b vss}} {XM7 n_cascode 1 {g vbnc sd {foldn outn} b vss}}}
+    {{XM6 n_cascode 0 {g vbnc sd {srcp outp} b vss}} {XM7 n_cascode 1 {g vbnc sd {srcn outn} b vss}}}
 } {
     {{vss} {foldp foldn}}
-    {{outp outn} {vss} {vbn} {foldp foldn}}
+    {{outp outn} {vss} {vbn} {foldp foldn} {} {} {srcp srcn}}
     {{vss} {vbnc}}
 } {
-    {foldp left 1} {foldn right 1} {outp left 1} {outn right 1}
+    {foldp left 1} {foldn right 1} {srcp left 1} {srcn right 1} {outp left 1} {outn right 1}
 } {vss vbn vbnc} {left {foldp} right {foldn}}
 
-# Output sources under the PMOS cascodes
+# Output sources under the PMOS cascodes, four units a side, cross-coupled
 
-build_group pstack {
-    {{XM10 p_source 0 {g vbp sd {vdd topp} b vdd}} {XM11 p_source 1 {g vbp sd {vdd topn} b vdd}}}
-    {{XM8 p_cascode 0 {g vbpc sd {topp outp} b vdd}} {XM9 p_cascode 1 {g vbpc sd {topn outn} b vdd}}}
-} {
-    {{vdd} {topp topn}}
-    {{vdd} {vbp} {outp outn} {topp topn}}
-    {{vdd} {vbpc}}
-} {
-    {outp left 1} {outn right 1}
+set rows {}
+for {set k 1} {$k <= 4} {incr k} {
+    set left [list XM10_$k p_source 0 {g vbp sd {vdd topp} b vdd}]
+    set right [list XM11_$k p_source 1 {g vbp sd {vdd topn} b vdd}]
+    if {$k % 2 == 0} {
+        set left [list XM11_$k p_source 0 {g vbp sd {vdd topn} b vdd}]
+        set right [list XM10_$k p_source 1 {g vbp sd {vdd topp} b vdd}]
+    }
+    lappend rows [list $left $right]
+}
+lappend rows {{XM8 p_cascode 0 {g vbpc sd {topp outp} b vdd}} {XM9 p_cascode 1 {g vbpc sd {topn outn} b vdd}}}
+set channels [list {{vdd} {topp} {topn}}]
+for {set k 1} {$k < 4} {incr k} {
+    lappend channels {{vbp} {vdd} {topp} {topn}}
+}
+lappend channels {{vdd} {vbp} {outp outn} {topp topn}} {{vdd} {vbpc}}
+
+build_group pstack $rows $channels {
+    {outp left 4} {outn right 4}
 } {vdd vbp vbpc} {left {topp} right {topn}}
 
 # CMFB switches, clock inverters and the capacitors, mirrored about the centre
@@ -691,7 +741,7 @@ foreach line [split [read $handle] "\n"] {
 close $handle
 if {$bend eq ""} { error "no bend_um in layout/bend.txt" }
 
-# Side strips carry the paired routes; the stack needs room for six groups.
+# Side strips carry the paired routes, and the stack needs room between its groups.
 set widest 0
 set stack 0
 foreach name $groups {
@@ -700,7 +750,7 @@ foreach name $groups {
 }
 set side 24.0
 set outline_w [snapup [expr {$widest + 2 * $side}] 0.1]
-set outline_h [snapup [expr {$stack + 8 * 6.0 + 12.0}] 0.1]
+set outline_h [snapup [expr {$stack + ([llength $groups] + 2) * 6.0 + 12.0}] 0.1]
 
 set handle [open $build/ota1_groups.txt w]
 puts $handle "# OTA1 device groups, written by layout/groups.tcl"
@@ -713,14 +763,19 @@ foreach name $groups {
     puts $handle [format "group %s %.2f %.2f" $name [dict get $group_info $name width] [dict get $group_info $name height]]
 }
 foreach name $groups { puts $handle "centre $name" }
-foreach {first second} {inp inn foldp foldn outp outn} { puts $handle "pair $first $second" }
+foreach {first second} {inp inn g1 g2 foldp foldn srcp srcn outp outn} { puts $handle "pair $first $second" }
 
 # chain order of each paired net
-set pair_w [dict get $group_info pair width]
-set inlet [snapup [expr {$pair_w / 2.0 + 6.0}] 0.1]
+set chop_w [dict get $group_info inchop width]
+set inlet [snapup [expr {$chop_w / 2.0 + 6.0}] 0.1]
 puts $handle [format "pin core inn %.2f %.2f" [expr {$outline_w / 2.0 - $inlet}] $outline_h]
 puts $handle [format "pin core inp %.2f %.2f" [expr {$outline_w / 2.0 + $inlet}] $outline_h]
-foreach {net order} {inn pair inp pair foldp {pair dac nstack} foldn {pair dac nstack} outp {nstack pstack cmfb} outn {nstack pstack cmfb}} {
+foreach {net order} {
+    inn inchop inp inchop g2 {inchop pair} g1 {inchop pair}
+    foldp {pair dac outchop nstack} foldn {pair dac outchop nstack}
+    srcp {outchop nstack} srcn {outchop nstack}
+    outp {nstack pstack cmfb} outn {nstack pstack cmfb}
+} {
     foreach name $order {
         foreach pin [dict get $group_info $name pins] {
             lassign $pin pnet px py

@@ -107,7 +107,7 @@ dict for {net ys} $span {
 
 # Ports in the order of the subcircuit
 
-set ports {vdd vss inp inn outp outn vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 trim_half}
+set ports {vdd vss inp inn outp outn vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0 trim_half cha chb}
 set index 1
 foreach net $ports {
     if {[info exists route($net)]} {

@@ -63,15 +63,32 @@ unit on, every trial above 32 reads too high, so the search clears each bit and 
 
 ## Drawn core
 
-OTA1 with its trim DAC and CMFB is drawn by `layout/groups.tcl` and `layout/ota1.tcl` from the
-kit's device generators, in six groups centred on one vertical axis: the input pair as an
-ABBABAAB common-centroid row between two dummies, the tail, the NMOS and PMOS source and
-cascode stacks, the CMFB with the load capacitors, and the trim DAC's unit array, half-LSB unit
-included, between the folding nodes. The mixed-integer program in `kauvet/placer.py` places the
-groups and routes the three paired nets on met2 at one equivalent length each (16.002, 188.936
-and 125.336 um), then closes the groups into one stack 315.7 um high, each group 2 um from the
-next. The stack leaves the lowest 50 um of the 220.9 by 365.7 um outline empty, so the cell,
-supply trunks included, is 266.2 by 315.95 um (84,106 um2).
+OTA1 with its trim DAC, CMFB and chopper switches is drawn by `layout/groups.tcl` and
+`layout/ota1.tcl` from the kit's device generators, in eight groups centred on one vertical axis.
+From the top they are the input chopper, the input pair as an ABBABAAB common-centroid row between
+two dummies, the trim DAC's unit array (half-LSB unit included) between the folding nodes, the
+output chopper, the NMOS folding sources and cascodes, the PMOS output sources and cascodes, the
+CMFB with the load capacitors, and the tail. Each chopper is one row of four switches mirrored
+about the pair's axis, so the two switches of one state face each other across it. In the input
+chopper the pair's gate nets (g1, g2) cross from one half to the other and the inputs stay on
+their own halves. In the output chopper the folding nodes cross and the cascode sources (srcp,
+srcn) stay. We let the heavier nets cross because a few tenths of a femtofarad matter less on
+them, and every crossing net runs on its own track between vss shields. XM10 and XM11 are drawn
+as four units each (w=62.5 l=10 nf=5), cross-coupled over four rows. The chopper drives cha and
+chb leave on met3 rails to met4 trunks at the sides, like the other plain nets.
+
+The mixed-integer program in `kauvet/placer.py` places the groups and routes the five paired nets
+on met2, each pair at one equivalent length, then closes the groups into one stack 419.1 um high,
+each group 2 um from the next. The stack leaves the lowest 58 um of the 220.9 by 477.1 um outline
+empty, so the cell, supply trunks included, is 271.0 by 419.35 um (113,644 um2).
+
+| Paired nets | Equivalent length (um) |
+|---|---|
+| inp, inn | 15.484 |
+| g1, g2 | 48.618 |
+| foldp, foldn | 279.654 |
+| srcp, srcn | 97.518 |
+| outp, outn | 186.036 |
 
 ![drawn core of OTA1](ota1_layout.png)
 
