@@ -62,9 +62,15 @@ echo "settled_cmc = $&settled"
 *@ small
 .control
 set sqrnoise
-noise v(out1p,out1n) vnoise dec 20 0.1 1e9
+* one point a summary keeps every device's contribution in noise1, for the chopped estimate
+noise v(out1p,out1n) vnoise dec 20 0.1 1e9 1
 setplot noise1
 wrdata noise_psd.dat inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise_devices.dat all
+unset wr_singlescale
+unset wr_vecnames
 ac dec 20 0.1 1e9
 wrdata noise_gain.dat v(out1p,out1n)
 let cs1 = 4*@c.xint1.xcs1p1.c1[capacitance]

@@ -39,6 +39,32 @@ def logical_lines(text):
     return lines
 
 
+def subckt_devices(text, name):
+    """Devices of one subcircuit in a netlist, as {instance: (model, nets)}, names in lower case.
+
+    A device's nets are the words before its first parameter, less the last word, which names
+    its model or subcircuit (for an X, M, R or C line alike).
+    """
+    devices = None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if devices is not None and words[0] == ".subckt":
+            break
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
+            devices = {}
+        elif devices is not None and words[0] == ".ends":
+            return devices
+        elif devices is not None and not words[0].startswith("."):
+            cut = next((i for i, word in enumerate(words[1:]) if "=" in word), len(words) - 1)
+            terminals = words[1:cut + 1]
+            if len(terminals) < 2:
+                raise ValueError(f"{name}: device {words[0]} has no nets")
+            if words[0] in devices:
+                raise ValueError(f"{name}: device {words[0]} is defined twice")
+            devices[words[0]] = (terminals[-1], tuple(terminals[:-1]))
+    raise ValueError(f"the netlist has no complete subcircuit {name}")
+
+
 def figures(text):
     """The `name = number` lines of a log, as a dict; later lines win."""
     found = {}

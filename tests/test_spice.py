@@ -59,3 +59,19 @@ def test_read_waveform_keeps_the_later_of_a_repeated_instant(tmp_path):
     path.write_text("time v(a)\n0 1\n2 2\n1 3\n")
     with pytest.raises(ValueError):
         spice.read_waveform(path)
+
+
+def test_subckt_devices_reads_nets_and_models():
+    text = ("* cells\n.subckt inv a y vdd vss\nXM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1\n+ l=0.15\n"
+            "XM2 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ; pull-up\nC1 y vss 1f\n.ends inv\n"
+            ".subckt other b\nR9 b 0 1k\n.ends other\n")
+    devices = spice.subckt_devices(text, "inv")
+    assert devices == {"xm1": ("sky130_fd_pr__nfet_01v8", ("y", "a", "vss", "vss")),
+                       "xm2": ("sky130_fd_pr__pfet_01v8", ("y", "a", "vdd", "vdd")),
+                       "c1": ("1f", ("y", "vss"))}
+    with pytest.raises(ValueError, match="missing"):
+        spice.subckt_devices(text, "missing")
+    with pytest.raises(ValueError, match="twice"):
+        spice.subckt_devices(text.replace("XM2", "XM1"), "inv")
+    with pytest.raises(ValueError, match="complete"):
+        spice.subckt_devices(text.replace(".ends inv\n", ""), "inv")
