@@ -1,5 +1,5 @@
 """SNDR bench: calibration on transistors, block simulations at the held word, then the model with
-a -3 dBFS sine."""
+a -3 dBFS sine, chopped when SIGNOFF_CHOP is 1."""
 import json
 import os
 import sys
@@ -22,6 +22,15 @@ SEED = 11
 folder = Path(os.environ["SIGNOFF_DIR"])
 temperature = float(os.environ["SIGNOFF_TEMP"])
 header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+# signoff passes the mode as a number, such as 1.0
+mode = os.environ.get("SIGNOFF_CHOP", "0")
+try:
+    chop = float(mode)
+except ValueError:
+    chop = None
+if chop not in (0.0, 1.0):
+    sys.exit(f"sndr: SIGNOFF_CHOP must be 0 or 1, not {mode!r}")
+chop = chop == 1.0
 
 # the word that calibration holds at this corner, from the modulator deck cut after cal_done
 run = run_deck(folder, "calibration", modulator.deck(Path.cwd(), header, netlist, 0.0, CALIBRATION_CLOCKS))
@@ -50,7 +59,7 @@ signal_bin = spectrum.coherent_bin(60.0, model.FS, COUNT)
 amplitude = model.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
 clock = np.arange(SETTLE + COUNT)
 vin = amplitude * np.sin(2 * np.pi * signal_bin * (clock - SETTLE) / COUNT)
-bits = model.simulate(params, vin, clock.size, noise=True, seed=SEED)[SETTLE:]
+bits = model.simulate(params, vin, clock.size, noise=True, seed=SEED, chop=chop)[SETTLE:]
 try:
     found = spectrum.band_figures(bits * model.VREF, signal_bin, *BAND, model.FS)
 except MeasureError as error:

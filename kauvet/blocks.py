@@ -15,7 +15,7 @@ import numpy as np
 
 from kauvet import noise
 from kauvet.measure import MeasureError
-from kauvet.spice import SPICEINIT, figures, read_table
+from kauvet.spice import SPICEINIT, figures, read_table, subckt_devices
 
 TCLK = 3.90625e-6
 MEASURED_PHASE = 7 * TCLK           # the phase 2 of clocked.sp that holds both steps
@@ -188,6 +188,10 @@ def simulate(folder, header, netlist, root, vdd, code):
     root is the project's root, vdd the corner's supply and code the trim word forced on OTA1
     (0 to 63, 32 at mid-scale). Raises BlockError when a simulation fails or a figure is missing.
 
+    OTA1's offset is held in both states of its choppers (ota1_offset_v in state A, the one
+    calibration holds, and ota1_offset_b_v in state B), and the noise of its chopped devices is
+    split from its total by their own .noise contributions (ota1_chopped_noise_v2_hz).
+
     Each deck is its own ngspice run and would draw its own mismatch sample, so the figures are
     meant for runs without mismatch. There the offset read from the staircase must agree with
     the held operating point, and a disagreement is an error.
@@ -265,6 +269,18 @@ def simulate(folder, header, netlist, root, vdd, code):
             results[f"ota{ota}_noise_v2_hz"] = density.tolist()
             results[f"ota{ota}_noise_bandwidth_hz"] = noise.noise_bandwidth(
                 frequency, response["real(gain)"] + 1j * response["imag(gain)"], NOISE_REFERENCE)
+
+        # OTA1 inside its choppers: the offset in state B and the chopped devices' noise
+        if found["held_chb_v"] < 0.9 * vdd:
+            raise MeasureError("OTA1's choppers did not reach state B")
+        results["ota1_offset_b_v"] = found["held_input1_b_v"]
+        vectors = read_table(folder / "noise1_devices.dat")
+        response = read_table(folder / "gain1.dat")
+        if not np.array_equal(vectors["frequency"], response["frequency"]):
+            raise MeasureError("OTA1's device noise and its gain differ in frequency")
+        devices = subckt_devices(Path(netlist).read_text(), "ota1")
+        chopped = noise.chopped_density(vectors, response["real(gain)"] + 1j * response["imag(gain)"], devices)
+        results["ota1_chopped_noise_v2_hz"] = chopped.tolist()
         for name in ("cs1", "cf1", "cs2", "cd2", "cf2"):
             if not 0 < found[f"{name}_f"] < 1e-9:
                 raise MeasureError(f"{name} reads {found[f'{name}_f']} F")

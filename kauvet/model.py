@@ -4,12 +4,23 @@ Both integrators sample in phase 1 and integrate in phase 2, and the comparator 
 phase 1 ends, so in clock n, with y = +1 or -1,
 
     y[n]    = sign(v2[n] + vc)
-    v1[n+1] = I1(v1[n], Cs1 (x[n] + vos1 + e1[n] - VREF y[n]))
+    v1[n+1] = I1(v1[n], Cs1 (x[n] + vos1[n] + e1[n] - VREF y[n]))
     v2[n+1] = I2(v2[n], Cs2 (v1[n] + vos2 + e2[n]) - Cd2 VREF y[n])
 
-with VREF the differential reference. One integration step I(v, q) of an OTA with feedback
-capacitor Cf and sampling capacitors Cs (all of them, Ctotal) takes the charge q and moves the
-output from v towards the level v' that satisfies charge conservation at the summing node,
+with VREF the differential reference. OTA1's offset and noise have a part inside its choppers
+(the input pair, the folding sources, the trim DAC and the chopper switches) and a part outside,
+
+    vos1[n] = o1 + c[n] i1
+    e1[n]   = k1[n] + u1[n] + c[n] w1[n]
+
+where c[n] is the chopper's sign, +1 in state A and -1 in state B. In the chopped mode it starts
+at +1 and alternates each clock, and unchopped it is +1 always. The offset held in state A is
+i1 + o1 and the one in state B is -i1 + o1, and the model takes vos1[n] as the offset of the
+state itself, which is the same sum without its rounding.
+
+One integration step I(v, q) of an OTA with feedback capacitor Cf and sampling capacitors Cs
+(all of them, Ctotal) takes the charge q and moves the output from v towards the level v' that
+satisfies charge conservation at the summing node,
 
     v' + (1 + Ctotal/Cf) g(v') = v + g(v) + q/Cf,    g(v) = integral from 0 to v of dv/A(v),
 
@@ -20,13 +31,14 @@ integrator v' = p v + A/(A + 1 + Ctotal/Cf) q/Cf, p = (A + 1)/(A + 1 + Ctotal/Cf
 - gain: A(v) from the OTA's DC sweep in its integrator;
 - settling: phase 2 lasts PHASE2_S; the output slews at the measured rate until it is within
   slew times tau of its target, then settles with tau, and the remaining error is kept;
-- offsets: vos1 is OTA1's offset with the trim word (the word's step is already in it), vos2
-  OTA2's, vc the comparator's; an OTA's offset and noise reach its integrator's input with
-  unity gain through Cs;
+- offsets: vos1 is OTA1's offset with the trim word (the word's step is already in it) in each
+  state of its choppers, vos2 OTA2's, vc the comparator's; an OTA's offset and noise reach its
+  integrator's input with unity gain through Cs;
 - capacitor ratios: Cs1, Cf1, Cs2, Cd2 and Cf2 as read from the simulated netlist;
-- noise e1: sampled kT/C of Cs1 (4kT/Cs1), OTA1's white noise sampled at the end of phase 2
-  (its floor times the loop's noise bandwidth) and OTA1's flicker noise shaped to the .noise
-  spectrum above the floor; e2 the same for Cs2, Cd2 and OTA2, referred to v1.
+- noise e1: sampled kT/C of Cs1 (k1, 4kT/Cs1), OTA1's white noise sampled at the end of
+  phase 2 (its floor times the loop's noise bandwidth) and OTA1's flicker noise shaped to the
+  .noise spectrum above the floor, split into the devices outside the choppers (u1) and inside
+  them (w1) by their own spectra; e2 the same for Cs2, Cd2 and OTA2, referred to v1.
 
 The sequences are seeded. The summing node's own parasitic capacitance and the references'
 noise are left out.
@@ -51,6 +63,7 @@ SCALARS = ("cs1_f", "cf1_f", "cs2_f", "cd2_f", "cf2_f",
            "ota1_noise_bandwidth_hz", "ota2_noise_bandwidth_hz")
 TABLES = (("ota1_level_v", "ota1_gain"), ("ota2_level_v", "ota2_gain"),
           ("ota1_noise_hz", "ota1_noise_v2_hz"), ("ota2_noise_hz", "ota2_noise_v2_hz"))
+CHOPPED = ("ota1_offset_b_v", "ota1_chopped_noise_v2_hz")
 POSITIVE = ("cs1_f", "cf1_f", "cs2_f", "cd2_f", "cf2_f", "ota1_slew_v_per_s", "ota1_tau_s",
             "ota2_slew_v_per_s", "ota2_tau_s", "ota1_noise_bandwidth_hz", "ota2_noise_bandwidth_hz")
 
@@ -149,12 +162,21 @@ class Integrator:
 
 
 @dataclass
+class Chopped:
+    """OTA1 inside its choppers: its offset in state B and the chopped devices' input noise
+    density on the frequencies of OTA1's noise."""
+    offset_b_v: float
+    noise_v2_hz: np.ndarray
+
+
+@dataclass
 class Parameters:
     first: Integrator
     second: Integrator
     comparator_offset_v: float
     temperature_c: float
     noise: dict
+    chopped: Chopped | None = None
 
     def __post_init__(self):
         if not math.isfinite(self.comparator_offset_v):
@@ -167,6 +189,8 @@ class Parameters:
             raise ModelError(f"the temperature temperature_c must be finite and above absolute zero, "
                              f"not {self.temperature_c} C")
         self.noise = {stage: noise_figures(stage, *figures) for stage, figures in self.noise.items()}
+        if self.chopped is not None:
+            self.chopped = chopped_figures(self.chopped, self.noise.get("ota1"))
 
     @classmethod
     def from_blocks(cls, figures, temperature_c):
@@ -208,7 +232,18 @@ class Parameters:
                             get("ota2_slew_v_per_s"), get("ota2_tau_s"), -get("ota2_offset_v"), "ota2")
         noise = {stage: (tables[f"{stage}_noise_hz"], tables[f"{stage}_noise_v2_hz"],
                          get(f"{stage}_noise_bandwidth_hz")) for stage in ("ota1", "ota2")}
-        return cls(first, second, -get("comparator_offset_v"), temperature_c, noise)
+
+        # OTA1 inside its choppers
+        for name in CHOPPED:
+            if name not in figures:
+                raise ModelError(f"the block figure {name} is missing")
+        try:
+            offset_b = float(figures["ota1_offset_b_v"])
+            inside = np.asarray(figures["ota1_chopped_noise_v2_hz"], dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError("the block figure ota1_offset_b_v or ota1_chopped_noise_v2_hz is not numeric") from None
+        chopped = Chopped(-offset_b, inside)
+        return cls(first, second, -get("comparator_offset_v"), temperature_c, noise, chopped)
 
     @classmethod
     def ideal(cls, a1=0.25, a2=0.5, b2=0.25):
@@ -239,6 +274,23 @@ def noise_figures(stage, frequency, psd, bandwidth):
     return frequency, psd, bandwidth
 
 
+def chopped_figures(chopped, ota1):
+    """The chopped part of OTA1, checked against OTA1's noise figures (frequency, psd, bandwidth)."""
+    if not math.isfinite(chopped.offset_b_v):
+        raise ModelError("ota1_offset_b_v is not finite")
+    if ota1 is None:
+        raise ModelError("the parameters hold a chopped part but no noise figures for ota1")
+    inside = np.asarray(chopped.noise_v2_hz, dtype=float)
+    psd = ota1[1]
+    if inside.shape != psd.shape:
+        raise ModelError("ota1_chopped_noise_v2_hz and ota1_noise_v2_hz differ in length")
+    if not (np.all(np.isfinite(inside)) and np.all(inside >= 0)):
+        raise ModelError("ota1_chopped_noise_v2_hz holds a density that is negative or not finite")
+    if np.any(inside > psd * (1 + 1e-6)):
+        raise ModelError("ota1_chopped_noise_v2_hz exceeds OTA1's whole density")
+    return Chopped(float(chopped.offset_b_v), np.minimum(inside, psd))
+
+
 def flicker_sequence(frequency, psd, floor, cycles, rng):
     """A sampled sequence whose one-sided spectrum is the part of psd above its white floor.
 
@@ -258,42 +310,76 @@ def flicker_sequence(frequency, psd, floor, cycles, rng):
     return np.fft.irfft(spectrum, cycles)
 
 
-def noise_sequences(params, cycles, seed):
-    """Input-referred noise of each integrator, e1 and e2, in V, from one seeded generator."""
+def sampled_noise(frequency, psd, bandwidth, ktc, referral, cycles, rng):
+    """One OTA's input noise sampled once a clock, with the kT/C noise ktc added to its white part."""
+    floor = white_floor(frequency, psd, *FLOOR_BAND)
+    white = rng.standard_normal(cycles) * math.sqrt(ktc + (referral ** 2) * floor * bandwidth)
+    return white + referral * flicker_sequence(frequency, psd, floor, cycles, rng)
+
+
+def noise_sequences(params, cycles, seed, chop=False):
+    """Input-referred noise in V from one seeded generator: e1 outside OTA1's choppers (k1 + u1),
+    e1 inside them (w1), and e2.
+
+    Unchopped, e1 is drawn whole from OTA1's total spectrum and w1 is zero, so that an unchopped
+    run draws the same numbers whether or not the chopped part is known.
+    """
     for stage in ("ota1", "ota2"):
         if stage not in params.noise:
             raise ModelError(f"the parameters hold no noise figures for {stage}")
+    if chop and params.chopped is None:
+        raise ModelError("the parameters hold no chopped part of OTA1")
     rng = np.random.default_rng(seed)
     kelvin = params.temperature_c + ZERO_CELSIUS
     first, second = params.first, params.second
-    sequences = []
-    for integrator, stage, ktc in (
-            (first, "ota1", 4 * BOLTZMANN * kelvin / first.sample_f),
-            (second, "ota2", 4 * BOLTZMANN * kelvin * (second.sample_f + second.dac_f) / second.sample_f ** 2)):
-        frequency, psd, bandwidth = params.noise[stage]
-        floor = white_floor(frequency, psd, *FLOOR_BAND)
-        # an OTA's input noise reaches the summing node through all its capacitors
-        referral = (integrator.sample_f + integrator.dac_f) / integrator.sample_f
-        white = rng.standard_normal(cycles) * math.sqrt(ktc + (referral ** 2) * floor * bandwidth)
-        sequences.append(white + referral * flicker_sequence(frequency, psd, floor, cycles, rng))
-    return sequences
+
+    # an OTA's input noise reaches the summing node through all its capacitors
+    ktc1 = 4 * BOLTZMANN * kelvin / first.sample_f
+    referral1 = (first.sample_f + first.dac_f) / first.sample_f
+    frequency, psd, bandwidth = params.noise["ota1"]
+    if chop:
+        inside_psd = params.chopped.noise_v2_hz
+        outside = sampled_noise(frequency, np.maximum(psd - inside_psd, 0.0), bandwidth, ktc1, referral1, cycles, rng)
+        inside = sampled_noise(frequency, inside_psd, bandwidth, 0.0, referral1, cycles, rng)
+    else:
+        outside = sampled_noise(frequency, psd, bandwidth, ktc1, referral1, cycles, rng)
+        inside = np.zeros(cycles)
+
+    ktc2 = 4 * BOLTZMANN * kelvin * (second.sample_f + second.dac_f) / second.sample_f ** 2
+    referral2 = (second.sample_f + second.dac_f) / second.sample_f
+    second_noise = sampled_noise(*params.noise["ota2"], ktc2, referral2, cycles, rng)
+    return outside, inside, second_noise
 
 
-def run(params, vin, cycles, noise=False, seed=1):
+def chopper_sign(cycles, chop):
+    """c[n]: +1 in state A and -1 in state B, alternating from state A when chopped."""
+    if not chop:
+        return np.ones(cycles, dtype=int)
+    return 1 - 2 * (np.arange(cycles) % 2)
+
+
+def run(params, vin, cycles, noise=False, seed=1, chop=False):
     """Bitstream (+1/-1) of `cycles` clocks from reset for an input vin (V, scalar or per clock),
-    with both integrators' outputs before each decision."""
+    with both integrators' outputs before each decision. With chop, OTA1's choppers alternate
+    from state A at the first clock."""
     vin = np.asarray(vin, dtype=float)
     if vin.ndim > 1 or vin.size not in (1, cycles):
         raise ModelError(f"the input vin holds {vin.size} values for {cycles} clocks")
     vin = np.broadcast_to(vin, (cycles,))
     if not np.all(np.isfinite(vin)):
         raise ModelError(f"the input vin is not finite at clock {int(np.argmin(np.isfinite(vin)))}")
+    if chop and params.chopped is None:
+        raise ModelError("the parameters hold no chopped part of OTA1")
+    sign = chopper_sign(cycles, chop)
     if noise:
-        e1, e2 = noise_sequences(params, cycles, seed)
+        outside, inside, e2 = noise_sequences(params, cycles, seed, chop)
+        e1 = outside + sign * inside
     else:
         e1 = e2 = np.zeros(cycles)
     first, second = params.first, params.second
-    vos1, vos2, vc = first.offset_v, second.offset_v, params.comparator_offset_v
+    offset_b = params.chopped.offset_b_v if chop else first.offset_v
+    vos1 = np.where(sign > 0, first.offset_v, offset_b)
+    vos2, vc = second.offset_v, params.comparator_offset_v
     v1 = v2 = 0.0
     bits = np.empty(cycles, dtype=int)
     out1, out2 = np.empty(cycles), np.empty(cycles)
@@ -301,12 +387,12 @@ def run(params, vin, cycles, noise=False, seed=1):
         out1[n], out2[n] = v1, v2
         y = 1 if v2 + vc >= 0 else -1
         bits[n] = y
-        charge1 = first.sample_f * (vin[n] + vos1 + e1[n] - VREF * y)
+        charge1 = first.sample_f * (vin[n] + vos1[n] + e1[n] - VREF * y)
         charge2 = second.sample_f * (v1 + vos2 + e2[n]) - second.dac_f * VREF * y
         v1, v2 = first.step(v1, charge1), second.step(v2, charge2)
     return bits, out1, out2
 
 
-def simulate(params, vin, cycles, noise=False, seed=1):
+def simulate(params, vin, cycles, noise=False, seed=1, chop=False):
     """The bitstream alone."""
-    return run(params, vin, cycles, noise, seed)[0]
+    return run(params, vin, cycles, noise, seed, chop)[0]

@@ -1,10 +1,14 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kauvet import model
-from kauvet.model import ModelError, Parameters, VREF
+from kauvet.spectrum import windowed_power
+from kauvet.model import Chopped, ModelError, Parameters, VREF
+
+CASES = Path(__file__).parent / "cases"
 
 
 def block_figures(**changes):
@@ -20,6 +24,7 @@ def block_figures(**changes):
         "ota1_offset_v": 0.0, "ota2_offset_v": 0.0, "comparator_offset_v": 0.0,
         "ota1_noise_hz": frequency, "ota1_noise_v2_hz": psd, "ota1_noise_bandwidth_hz": 2e6,
         "ota2_noise_hz": frequency, "ota2_noise_v2_hz": psd, "ota2_noise_bandwidth_hz": 1e6,
+        "ota1_offset_b_v": 0.0, "ota1_chopped_noise_v2_hz": [0.8 * value for value in psd],
     }
     figures.update(changes)
     return figures
@@ -229,7 +234,8 @@ def test_flicker_sequence_carries_its_band_power():
 
 def test_noise_of_the_first_stage_matches_kt_over_c_and_floor():
     params = Parameters.from_blocks(block_figures(), 27.0)
-    e1, _ = model.noise_sequences(params, 2 ** 16, seed=3)
+    e1, inside, _ = model.noise_sequences(params, 2 ** 16, seed=3)
+    assert not inside.any()
     kelvin = 300.15
     white = 4 * 1.380649e-23 * kelvin / 4e-12 + 1e-16 * 2e6
     high = e1 - np.convolve(e1, np.ones(64) / 64, mode="same")
@@ -243,3 +249,84 @@ def test_noise_is_seeded():
     other = model.simulate(params, 0.1, 4096, noise=True, seed=6)
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
+
+
+def spectrum_of_ota1(scale):
+    """OTA1's density of block_figures times scale."""
+    return [scale * (1e-16 + 1e-12 / f) for f in np.geomspace(0.1, 1e8, 91)]
+
+
+def test_unchopped_bits_are_those_before_the_chopper():
+    # written by the model of the commit before the chopper, with the same figures and seed
+    params = Parameters.from_blocks(block_figures(ota1_offset_v=2e-4, ota2_offset_v=1e-3, comparator_offset_v=3e-3,
+                                                  ota1_offset_b_v=-4e-4), 27.0)
+    vin = 0.5 * np.sin(2 * np.pi * 37 * np.arange(4096) / 4096)
+    bits = model.simulate(params, vin, 4096, noise=True, seed=9)
+    before = (CASES / "model_bits_unchopped.txt").read_text().strip()
+    assert "".join("1" if bit > 0 else "0" for bit in bits) == before
+    assert np.array_equal(model.simulate(params, vin, 4096, noise=True, seed=9, chop=False), bits)
+    assert not np.array_equal(model.simulate(params, vin, 4096, noise=True, seed=9, chop=True), bits)
+
+
+def test_chopper_alternates_from_state_a():
+    assert list(model.chopper_sign(5, True)) == [1, -1, 1, -1, 1]
+    assert list(model.chopper_sign(5, False)) == [1] * 5
+
+
+@pytest.mark.parametrize("state_a, state_b", [(5e-3, -3e-3), (-3e-3, 5e-3)])
+def test_chopped_offset_leaves_the_outside_part(state_a, state_b):
+    # offsets held in states A and B: i + o and -i + o; chopped, only o = (A + B)/2 stays
+    params = Parameters.from_blocks(block_figures(ota1_offset_v=state_a, ota1_offset_b_v=state_b), 27.0)
+    unchopped = np.mean(model.simulate(params, 0.2, 16384)) * VREF
+    chopped = np.mean(model.simulate(params, 0.2, 16384, chop=True)) * VREF
+    assert unchopped == pytest.approx(0.2 - state_a, abs=0.2e-3)
+    assert chopped == pytest.approx(0.2 - (state_a + state_b) / 2, abs=0.2e-3)
+
+
+def test_chopping_moves_flicker_out_of_the_band():
+    # OTA1's whole noise is a pure 1/f of the chopped devices, and with its noise bandwidth at
+    # fs/2 the model's sampled sequence keeps exactly that density up to fs/2
+    corner = 5e-7
+    frequency = np.geomspace(0.1, 1e8, 91)
+    flicker = corner / frequency
+    ideal = Parameters.ideal()
+    noise = {"ota1": (frequency, flicker, model.FS / 2), "ota2": (frequency, np.full(91, 1e-40), 1.0)}
+    params = Parameters(ideal.first, ideal.second, 0.0, 27.0, noise, Chopped(0.0, flicker))
+
+    count, low, high = 2 ** 18, 20.0, 250.0
+    bins = np.arange(count // 2 + 1) * model.FS / count
+    band = (bins >= low) & (bins <= high)
+    powers = {}
+    for chop in (False, True):
+        bits = model.simulate(params, 0.1, count, noise=True, seed=4, chop=chop)
+        powers[chop] = windowed_power(bits * VREF)[band].sum()
+
+    # in band against fs/2 less the band: K ln(high/low) over K ln((fs/2 - low)/(fs/2 - high))
+    half = model.FS / 2
+    expected = math.log(high / low) / math.log((half - low) / (half - high))
+    assert expected == pytest.approx(1406, rel=0.01)
+    # within 35%, which leaves room for the spread of 235 bins and catches a factor of 2
+    assert powers[False] / powers[True] == pytest.approx(expected, rel=0.35, abs=0)
+
+
+@pytest.mark.parametrize("changes, name", [
+    ({"ota1_offset_b_v": None}, "ota1_offset_b_v"),
+    ({"ota1_chopped_noise_v2_hz": None}, "ota1_chopped_noise_v2_hz"),
+    ({"ota1_offset_b_v": float("nan")}, "ota1_offset_b_v"),
+    ({"ota1_offset_b_v": "low"}, "ota1_offset_b_v"),
+    ({"ota1_chopped_noise_v2_hz": spectrum_of_ota1(0.8)[:90]}, "ota1_chopped_noise_v2_hz"),
+    ({"ota1_chopped_noise_v2_hz": spectrum_of_ota1(1.1)}, "ota1_chopped_noise_v2_hz"),
+    ({"ota1_chopped_noise_v2_hz": spectrum_of_ota1(-0.1)}, "ota1_chopped_noise_v2_hz"),
+    ({"ota1_chopped_noise_v2_hz": [float("nan")] * 91}, "ota1_chopped_noise_v2_hz"),
+])
+def test_missing_or_garbled_chopped_part_fails(changes, name):
+    figures = block_figures(**{key: value for key, value in changes.items() if value is not None})
+    for key in [key for key, value in changes.items() if value is None]:
+        del figures[key]
+    with pytest.raises(ModelError, match=name):
+        Parameters.from_blocks(figures, 27.0)
+
+
+def test_chopped_run_without_its_part_fails():
+    with pytest.raises(ModelError, match="chopped part"):
+        model.simulate(Parameters.ideal(), 0.1, 64, chop=True)

@@ -51,10 +51,10 @@ xbuf9 vdd 0 trim1_a trim1 logicbuf
 xbuf10 vdd 0 trim0_a trim0 logicbuf
 xbuf11 vdd 0 bit_a bit logicbuf
 
-* the product's chain
+* the product's chain, with chop low so that the chopper stays in state A
 xbias vdd 0 iref vbn vbnc vbp vbpc vcmo bias
 xclock vdd 0 clk bit cal strobe_en phi1 phi2 s1 s1d s1db s2 s2d s2db dacp dacpb dacn dacnb strobe
-+ clockgen
++ 0 vdd chaclock chbclock clockgen
 xint1 vdd 0 inp inn vrefp vrefn vrefn x1p x1n out1p out1n s1 s1d s1db s2 s2d s2db
 + dacp dacpb dacn dacnb cal ota_reset int_reset integrator1
 xota1 vdd 0 x1p x1n out1p out1n vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0

@@ -24,9 +24,10 @@ xbuf1 vdd 0 cal_a cal logicbuf
 xbuf4 vdd 0 strobe_en_a strobe_en logicbuf
 
 * the product's clocks, mux and comparator, with q on clockgen's bit input as in the product
+* and chop low
 xbias vdd 0 iref vbn vbnc vbp vbpc vcmo bias
 xclock vdd 0 clk q cal strobe_en phi1 phi2 s1 s1d s1db s2 s2d s2db dacp dacpb dacn dacnb strobe
-+ clockgen
++ 0 vdd chaclock chbclock clockgen
 xmux vdd 0 cal vcmo vcmo cmpsp cmpsn cmpp cmpn calmux
 xcmp vdd 0 cmpp cmpn strobe q qb comparator
 xbuf12 vdd 0 q bitstream logicbuf

@@ -39,13 +39,16 @@ Vtrim3 trim3 0 TRIM3
 Vtrim2 trim2 0 TRIM2
 Vtrim1 trim1 0 TRIM1
 Vtrim0 trim0 0 TRIM0
+* OTA1's choppers, state A; chb is the complement of cha
+Vcha cha 0 {vdd}
+Echb chb 0 vdd cha 1
 
 * the product's chain, with a noise input in series with each OTA's positive gate
 xint1 vdd 0 inp inn vrefp vrefn vrefn x1p x1n out1p out1n s1 s1d s1db s2 s2d s2db
 + dacp dacpb dacn dacnb cal ota_reset int_reset integrator1
 Vnoise1 g1p x1p dc 0 ac 1
 xota1 vdd 0 g1p x1n out1p out1n vcmo vbn vbnc vbp vbpc phi1 phi2 trim5 trim4 trim3 trim2 trim1 trim0
-+ 0 vdd 0 ota1
++ 0 cha chb ota1
 xint2 vdd 0 out1p out1n vrefp vrefn vrefn vcmo x2p x2n out2p out2n s1 s1d s1db s2 s2d s2db
 + dacp dacpb dacn dacnb int_reset integrator2
 Vnoise2 g2p x2p dc 0 ac 0
@@ -103,9 +106,11 @@ echo "held_input2_v = $&input2"
 set wr_singlescale
 set wr_vecnames
 set sqrnoise
-noise v(out1p,out1n) vnoise1 dec 10 0.1 1e9
+* one point a summary keeps every device's contribution, to split OTA1 at its choppers
+noise v(out1p,out1n) vnoise1 dec 10 0.1 1e9 1
 setplot previous
 wrdata noise1.dat inoise_spectrum
+wrdata noise1_devices.dat all
 noise v(out2p,out2n) vnoise2 dec 10 0.1 1e9
 setplot previous
 wrdata noise2.dat inoise_spectrum
@@ -118,5 +123,13 @@ alter vnoise2 acmag=1
 ac dec 10 0.1 1e9
 let gain = v(out2p,out2n)
 wrdata gain2.dat real(gain) imag(gain)
+
+* OTA1's choppers in state B, for the part of its offset inside them
+alter vcha dc=0
+op
+let input1b = v(g1p) - v(x1n)
+let chb1 = v(chb)
+echo "held_input1_b_v = $&input1b"
+echo "held_chb_v = $&chb1"
 .endc
 .end
