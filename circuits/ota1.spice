@@ -18,10 +18,10 @@ XMD2 tail tail tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75
 * input chopper, between OTA1's inputs and the pair's gates; cha holds state A (the calibrated
 * one), chb state B. NMOS alone: the inputs sit at VCMI = 0.45 V, where a PMOS does not conduct
 * at 1.62 V.
-XM70 g1 cha inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 0.8 kohm at ss_cold, its pole with 1.2 pF of gate ten times above the crossover
-XM71 g2 cha inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XM70
-XM72 g1 chb inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XM70, state B
-XM73 g2 chb inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XM70, state B
+XM70 g1 cha inp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.65 kohm at ss_cold against 0.8 allowed, so its pole with 1.2 pF of gate sits ten times above the crossover
+XM71 g2 cha inn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches XM70
+XM72 g1 chb inn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches XM70, state B
+XM73 g2 chb inp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches XM70, state B
 
 * output chopper, between the folding nodes and the cascodes' sources, so that the pair, the
 * folding sources and the trim DAC are inside it and the cascodes and XM10, XM11 outside

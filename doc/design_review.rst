@@ -225,6 +225,31 @@ an independent ideal loop.
        ``strobe_decisions``, ``strobe_width``, ``strobe_overlap``); ``offset_trimmed``;
        ``late_bit_changes`` of the ``modulator`` bench, now from the end of the strobe, and
        the crossings.
+   * - R23
+     - In the chopped mode the trim sits inside the chopper, so it cancels the chopped
+       part's offset and leaves the offset of the devices outside it (the NMOS cascodes and
+       the output sources XM10 and XM11), about 0.16 to 0.24 mV in sigma with their old
+       sizes. A divider stopped in state B when chop falls leaves twice that offset.
+     - serious
+     - XM10 and XM11 are six times larger (250/10 in four units each instead of 100/4) at
+       the same density. The chopper clock in ``clockgen`` is reset to state A whenever chop
+       or cal_done is low (cal_done is low whenever cal is high), and the reset is released
+       only while phi1 is high, so it never races the divider's edge.
+     - ``offset`` bench: the held word unchopped, chopped, and unchopped again after chop
+       fell at an odd clock count, in one run, at every corner and over 16 samples (rows
+       ``offset_trimmed_chopped``, ``offset_after_chop`` and their mismatch rows);
+       ``clockgen`` rows ``chopper_in_calibration`` and ``chopper_reset``; the planted
+       fault ``chopper_reset_missing``.
+   * - R24
+     - Minimum gate choppers (3 to 4 kohm at ss_cold, only the NMOS conducting at 0.45 V
+       and 1.62 V) would cost 17 to 30 degrees of OTA1's phase margin.
+     - serious
+     - The gate switches are NMOS 3/0.15 (0.63 kohm at ss_cold, 0 C, 1.62 V, 0.45 V) and
+       the folding-node switches NMOS 4/0.15 (0.33 kohm at 0.32 V), drawn in two mirrored
+       groups on the pair's axis.
+     - ``pm_ota1_chopped`` and ``pm_cm_ota1_chopped`` on the extracted core in both
+       chopper states; ``cap_match_in`` and ``cap_match_fold`` now take the worse of the
+       input and gate pairs and of the folding and cascode-source pairs.
    * - R25
      - A constant half-LSB offset of the DAC does not centre the residual, because the
        search and the held word see the same constant. The residual stays within one LSB

@@ -485,6 +485,7 @@ mos_cell p_inverter pfet 0.84 0.15 1
 mos_cell p_switch pfet 0.42 0.15 1
 mos_cell n_pass nfet 2 0.15 1
 mos_cell fold_switch nfet 4 0.15 1
+mos_cell gate_switch nfet 3 0.15 1
 mos_cell p_pass pfet 2 0.15 1
 mos_cell dac_bias pfet 1 4 1
 mos_cell dac_unit nfet 1 8 1
@@ -523,10 +524,10 @@ build_group pair [list $row] {
 
 build_group inchop {
     {
-        {XM71 n_pass 0 {g cha sd {g2 inn} b vss}}
-        {XM72 n_pass 0 {g chb sd {inn g1} b vss}}
-        {XM73 n_pass 1 {g chb sd {inp g2} b vss}}
-        {XM70 n_pass 1 {g cha sd {g1 inp} b vss}}
+        {XM71 gate_switch 0 {g cha sd {g2 inn} b vss}}
+        {XM72 gate_switch 0 {g chb sd {inn g1} b vss}}
+        {XM73 gate_switch 1 {g chb sd {inp g2} b vss}}
+        {XM70 gate_switch 1 {g cha sd {g1 inp} b vss}}
     }
 } {
     {{=vss} {g2} {=vss} {g1} {=vss} {=vss} {inn inp}}
