@@ -3,7 +3,9 @@
 Kauvet is a second-order switched-capacitor delta-sigma modulator for a wearable ECG and EEG
 acquisition chip on SKY130. It resolves 0.5 to 250 Hz with an in-band input-referred noise
 target of 12 uVrms, clocked at 256 kHz (an oversampling ratio of 512), and it trims the offset
-of its first amplifier at every power-up by a SAR search through a 6-bit current DAC.
+of its first amplifier at every power-up by a SAR search through a 6-bit current DAC. A static
+input, chop, selects a second mode in which OTA1's input pair, folding sources and trim DAC are
+chopped at fs/2, which moves their offset and flicker noise out of the band.
 
 ```
              +---------- integrator1 ----------+      +------- integrator2 -------+
@@ -16,6 +18,7 @@ of its first amplifier at every power-up by a SAR search through a 6-bit current
                   |                                          |
                cal_done                                  bitstream, and the bit that gates the DAC switches
  clk  --> clockgen --> phi1, phi2 (CMFB), s1, s1d, s2, s2d, strobe, dacp, dacn (held by cal)
+ chop --> clockgen --> cha, chb (OTA1's input and output choppers, state A until cal_done)
  iref --> bias     --> vbn, vbnc, vbp, vbpc, vcmo
 ```
 
@@ -63,6 +66,28 @@ its plots.
 | logic_reset: unknown outputs | at most 0 | 0 | | | RTL |
 | flow_setup_slack, flow_hold_slack (slow and fast Liberty, 5% derate) | at least 0 ns | 1851, 0.152 | | | routed logic |
 | flow_violations: routing DRC and antenna | at most 0 | 0 | | | routed logic |
+
+### Chopped mode
+
+With chop high the same rows hold in the chopped mode. The figures below come from the runs X3
+to X8 in [doc/runs.md](doc/runs.md) on the extracted core (X5 to X7 with the first 2 um gate
+switches, before they were widened to 3 um for R24), and the whole of CI at the final commit
+ran every one of these rows (run C14).
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| convert_chopped, late_bit_changes_chopped | at most 14.4 mV, 0 | 6.25, 0 (X1, schematic) | | | schematic |
+| mode_change: four mode changes in the first 21 decisions | at most 14.4 mV | 6.25, late bits 0 | | | extracted (X7) |
+| offset_trimmed_chopped, offset_after_chop (no mismatch) | at most 0.5 mV | 0.0042, 0.0036 | | | extracted (X6) |
+| noise_chopped, estimate | at most 12 uVrms | 4.17 | 3.79 | 4.68 | extracted (X5) |
+| unchopped noise in the same run | at most 12 uVrms | 5.61 | 5.25 | 6.06 | extracted (X5) |
+| sndr_chopped | at least 86 dB | 98.28 | 99.14 | 97.16 | model (X8) |
+| pm_ota1_chopped, both chopper states | at least 60 deg | 68.8 | 68.4 | 68.1 | extracted (X4) |
+| chopper_after_phase2, chopper_before_phase1 | at least 0 ns | 0.66, 13.8 | 25.7 (before) | 8.8 (before) | schematic (X3) |
+
+The chopped noise estimate is 1.44, 1.46 and 1.38 uVrms below the unchopped one (26, 28 and 23%),
+because the input pair's and the folding sources' flicker leaves the band. What stays is the
+white noise folded from the loop's bandwidth and kT/C, which chopping does not touch.
 
 The strobe rows are the project's own, on the comparator's decisions; the other rows are the
 specification's. The model's in-band noise stands beside the noise bench's estimate: 6.02

@@ -16,6 +16,7 @@ then converts with the trim word held.
 | iref | input | 10 uA sunk by the system from a diode-connected PMOS |
 | clk | input | 256 kHz, 50% duty; phase 1 while high |
 | rst_n | input | active low, asynchronous assertion |
+| chop | input | static mode select: low unchopped, high chopped; may change while converting |
 | bitstream | output | one bit per clock while cal_done is high |
 | cal_done | output | high once the trim word is held and the loop converts |
 
@@ -53,11 +54,11 @@ unit on, every trial above 32 reads too high, so the search clears each bit and 
 | Block | Contents |
 |---|---|
 | bias | cascode mirror of iref, VCMO = vdd/2 from a res_high_po divider |
-| ota1 | folded cascode, PMOS input, switched-capacitor CMFB, 6-bit trim DAC and a half-LSB unit at the folding nodes |
+| ota1 | folded cascode, PMOS input, switched-capacitor CMFB, 6-bit trim DAC and a half-LSB unit at the folding nodes, input and output choppers |
 | ota2 | quarter-current copy of OTA1 without trim |
 | integrator1, integrator2 | Cs1 = 4 pF, Cf1 = 16 pF; Cs2 = 0.5 pF, Cd2 = 0.25 pF, Cf2 = 1 pF (per side, cap_mim_m3_1) |
 | comparator | StrongARM with SR latch, strobed at the falling clock edge, self-timed precharge |
-| clockgen | non-overlapping and delayed phases, DAC gating, strobe |
+| clockgen | non-overlapping and delayed phases, DAC gating, strobe, chopper clock |
 | calmux | routes OTA1 (calibration) or OTA2 (conversion) to the comparator |
 | cal_sar | start-up sequence and SAR search (SystemVerilog, 93 cells on sky130hd) |
 
@@ -78,15 +79,17 @@ as four units each (w=62.5 l=10 nf=5), cross-coupled over four rows. The chopper
 chb leave on met3 rails to met4 trunks at the sides, like the other plain nets.
 
 The mixed-integer program in `kauvet/placer.py` places the groups and routes the five paired nets
-on met2, each pair at one equivalent length, then closes the groups into one stack 419.1 um high,
-each group 2 um from the next. The stack leaves the lowest 58 um of the 220.9 by 477.1 um outline
-empty, so the cell, supply trunks included, is 271.0 by 419.35 um (113,644 um2).
+on met2, each pair at one equivalent length, then closes the groups into one stack 420.1 um high,
+each group 2 um from the next. The stack leaves the lowest 58 um of the 220.9 by 478.1 um outline
+empty, so the cell, supply trunks included, is 271.0 by 420.35 um (113,915 um2). The second pass
+stops at its node limit, and the folding nodes take a long detour (827 um each, against 280 um in
+an earlier placement of the same groups with 2 um gate switches).
 
 | Paired nets | Equivalent length (um) |
 |---|---|
-| inp, inn | 15.484 |
+| inp, inn | 16.484 |
 | g1, g2 | 48.618 |
-| foldp, foldn | 279.654 |
+| foldp, foldn | 826.954 |
 | srcp, srcn | 97.518 |
 | outp, outn | 186.036 |
 
@@ -122,6 +125,30 @@ over the same 256 clocks.
 The spectrum and the level sweep are drawn by `make spectrum` (`benches/records.py`), whose
 figures are in `runs/spectrum.md`; `make linearity` writes the bitstream mean at 65 DC levels
 to `runs/linearity.md`.
+
+## Chopped mode
+
+With chop high, OTA1's input pair, its folding sources and its trim DAC sit between two
+choppers, and their offset and flicker noise are modulated to fs/2, where the decimation filter
+removes them. The input chopper (NMOS 3/0.15, 0.63 kohm at ss_cold) sits between OTA1's inputs
+and the pair's gates g1 and g2, and the output chopper (NMOS 4/0.15, 0.33 kohm) between the
+folding nodes and the cascodes' sources srcp and srcn. With chop low the chopper stays in state
+A, the state that calibration runs in, and the modulator works as in the unchopped design.
+
+| Signal | Timing |
+|---|---|
+| chopper clock | divide by two in clockgen, advancing on the fall of phi2 (end of phase 2), so the state changes 0.66 ns (tt) after s2 falls and at least 8.8 ns before s1 rises |
+| reset to state A | asserted at once while chop or cal_done is low, released only while phi1 is high |
+| first change | at the end of the first phase 2 after cal_done, or after chop rises |
+
+Because the trim acts inside the choppers, it cancels the chopped part's offset, and the DC
+offset left in the chopped mode is that of the cascodes and the output sources XM10 and XM11,
+referred to the input by their transconductance over the pair's. XM10 and XM11 are 250/10 in
+four units each for that reason. The chopped part's residual appears as a square wave at fs/2
+of the same size on integrator 1, a1 times a fraction of a millivolt, which is far below
+integrator 1's own swing in a whole-modulator run and is not resolved there. chop may change
+while converting. A rise starts the chopper at the next end of phase 2 after phase 1, and a fall
+returns it to state A at once, so one integration may see the change.
 
 ## Results
 
@@ -190,3 +217,19 @@ offset bench's runs in C9.
   integrates with gear at reltol=3e-4 (`doc/failures/latch-hold-integration.md`).
 - The model leaves out the summing nodes' parasitic capacitance, the references' noise and the
   comparator's noise. The mismatch run covers 16 fixed seeds at tt only.
+- The chopped mode is judged by its own rows for conversion, calibration, power, start-up,
+  offset (held word chopped, and unchopped again after chop fell at an odd clock count), noise,
+  SNDR and OTA1's loop margins in both chopper states. The untrimmed offset and the trim range
+  are measured in state A only, the state that calibration runs in, and model agreement is
+  checked in the unchopped mode only.
+- The chopped part's residual appears on integrator 1 as a square wave at fs/2 of about a1
+  times a fraction of a millivolt. A whole-modulator run does not resolve it under integrator
+  1's own swing: demodulated by the chopper state over 256 clocks, it reads 0.3 mV with a
+  standard error of 6 mV in the mode-change run X7.
+- The noise figure in the chopped mode is an estimate. It takes every device's contribution
+  from .noise and, for the devices inside the choppers, their density at fs/2 in place of their
+  in-band density. The folded white term and kT/C are the same in both modes, so the chopped
+  estimate cannot fall much below 4 uVrms.
+- The placer's second pass stops at its node limit on the core with the choppers, and the
+  folding nodes take an 827 um detour on met2. Their capacitance balance and OTA1's margins
+  still meet their rows, but a shorter route would lower the folding nodes' load.

@@ -7,6 +7,28 @@ runs below were made on this machine with 8 cores, one thread per ngspice proces
 fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
 
 
+## Chopped mode
+
+Runs X1 to X9 were made from the working tree between commits 5ed9463 and 5dbcfc1, each in its
+own run folder, with two helpers' runs on the same machine. "Extracted" means OTA1 from
+`build/layout/ota1.gds` and every other block schematic.
+
+| Run | What ran | Figures |
+|---|---|---|
+| X1 | `signoff sim signoff/kauvet.toml modulator --corner tt --schematic --at chop=1`, first chopper clock (NOR reset, 2 um gate switches) | convert 6.25 mV, cal_clocks 75.75, power 151.2 uW, startup 4.95, late bit changes 0, held code 32 |
+| X2 | `signoff sim signoff/kauvet.toml clockgen --corner tt --schematic`, first chopper clock | no change in calibration, one a clock while running, state A after chop fell, but chb rose in phase 1 of the clock of cal_done (`doc/failures/chopper-reset-release.md`) |
+| X3 | X2 after the fix, then at ss_cold and ff_hot | chop_after_phase2 0.66 ns (tt), chop_before_phase1 13.8, 25.7 and 8.8 ns, no missed clock, state A after chop fell; with `tests/faults/chopper_reset_missing.patch` on a copy, chopper_reset 1 |
+| X4 | `signoff sim signoff/kauvet.toml ota1_loop --corner tt,ss_cold,ff_hot --at state_b=0,1`, extracted, 2 um gate switches, KLU | pm_ota1 68.1 to 68.8 deg in both states, pm_cm_ota1 53.8 to 56.5 deg |
+| X5 | `signoff sim signoff/kauvet.toml noise --corner tt,ss_cold,ff_hot`, extracted, 2 um gate switches | unchopped 5.61, 5.25 and 6.06 uVrms; chopped estimate 4.17, 3.79 and 4.68 uVrms |
+| X6 | `signoff sim signoff/kauvet.toml offset --corner tt --samples 0`, extracted, 2 um gate switches | held code 32; held 0.0037, chopped 0.0042, after chop 0.0036 mV; 16 chopper pulses in the chopped segment; trim half range 8.38 mV |
+| X7 | `signoff sim signoff/kauvet.toml modulator --corner tt --at chop=2`, extracted, 2 um gate switches | mode change: convert 6.25 mV, late bit changes 0, power 151.6 uW |
+| X8 | `signoff sim signoff/kauvet.toml sndr --corner tt,ss_cold,ff_hot --at chop=0,1`, extracted, 2 um gate switches at ss_cold and ff_hot, 3 um at tt (rerun alone) | unchopped 96.10 (tt), 96.67 and 95.33 dB; chopped 98.28, 99.14 and 97.16 dB; model in-band noise 5.25 to 6.13 and 3.89 to 4.90 uVrms |
+| X9 | a DC operating point of one switch at ss, 0 C, 1.62 V | 2/0.15 at 0.45 V: 0.98 kohm; 3/0.15: 0.63 kohm; 4/0.15 at 0.32 V: 0.33 kohm |
+
+The ota1_loop deck with 3 um gate switches stalled under KLU at ff_hot (alone, past its
+5-minute limit) and ran with the sparse solver in 100 s at ff_hot and about 2 minutes at tt and
+ss_cold with three runs at once (68.2, 69.0 and 68.9 degrees). That deck keeps the sparse solver.
+
 ## Decisions that hold, the centred trim and run time
 
 Runs D1 to D13 were made from the working tree between commits 77dd7c8 and c5c00e5, each with
