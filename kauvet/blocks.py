@@ -101,9 +101,12 @@ def step_figures(time, level, start, stop):
         raise MeasureError("the level does not move toward its final value")
 
     # linear tail
+    # An overshoot crosses the final value on its way, so the tail starts where the level
+    # enters the 0.5% band for the last time.
     error = np.abs(final - trace[peak:])
-    first = np.nonzero(error < 5e-3 * swing)[0]
-    if first.size == 0:
+    outside = np.nonzero(error >= 5e-3 * swing)[0]
+    first = outside[-1:] + 1 if outside.size else np.array([0])
+    if first[0] >= error.size:
         raise MeasureError("the step does not settle to 0.5% of its swing")
     last = np.nonzero(error[first[0]:] < 3e-4 * swing)[0]
     if last.size == 0 or last[0] < 10:

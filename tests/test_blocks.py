@@ -199,3 +199,17 @@ def test_deck_without_its_placeholder_fails(tmp_path):
 def test_trim_code_out_of_range_fails(tmp_path):
     with pytest.raises(ValueError):
         blocks.simulate(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 64)
+
+
+def test_step_figures_of_a_step_that_overshoots():
+    # slewing past the final value by 3% of the swing, then an exponential return with tau
+    time = np.arange(0, 1.9e-6, 0.5e-9)
+    rate, tau, final, over = 4e6, 40e-9, 0.55, 0.03 * 0.4
+    level = np.full_like(time, 0.15)
+    knee = 25e-9 + (final + over - 0.15) / rate
+    slewing = (time >= 25e-9) & (time < knee)
+    level[slewing] = 0.15 + rate * (time[slewing] - 25e-9)
+    level[time >= knee] = final + over * np.exp(-(time[time >= knee] - knee) / tau)
+    found_rate, found_tau = blocks.step_figures(time, level, 5e-9, time[-1])
+    assert found_rate == pytest.approx(rate, rel=0.01)
+    assert found_tau == pytest.approx(tau, rel=0.03)

@@ -71,8 +71,12 @@ its plots.
 
 With chop high the same rows hold in the chopped mode. The figures below come from the runs X3
 to X8 in [doc/runs.md](doc/runs.md) on the extracted core (X5 to X7 with the first 2 um gate
-switches, before they were widened to 3 um for R24), and the whole of CI at the final commit
-ran every one of these rows (run C14).
+switches, before they were widened to 3 um for R24). Run C14, the whole of CI at commit
+5dbcfc1, met every chopped and unchopped row but four at ss_cold, which did not run: sndr,
+sndr_chopped and model_agreement stopped in their block simulation on an overshooting step
+(`doc/failures/overshoot-step-tail.md`, reader fixed after the run), and ota1_loop stalled in
+chopper state B. The unchopped table above is run C9's, before the choppers. C14's figures for
+both modes are in its row in [doc/runs.md](doc/runs.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|

@@ -24,6 +24,7 @@ own run folder, with two helpers' runs on the same machine. "Extracted" means OT
 | X7 | `signoff sim signoff/kauvet.toml modulator --corner tt --at chop=2`, extracted, 2 um gate switches | mode change: convert 6.25 mV, late bit changes 0, power 151.6 uW |
 | X8 | `signoff sim signoff/kauvet.toml sndr --corner tt,ss_cold,ff_hot --at chop=0,1`, extracted, 2 um gate switches at ss_cold and ff_hot, 3 um at tt (rerun alone) | unchopped 96.10 (tt), 96.67 and 95.33 dB; chopped 98.28, 99.14 and 97.16 dB; model in-band noise 5.25 to 6.13 and 3.89 to 4.90 uVrms |
 | X9 | a DC operating point of one switch at ss, 0 C, 1.62 V | 2/0.15 at 0.45 V: 0.98 kohm; 3/0.15: 0.63 kohm; 4/0.15 at 0.32 V: 0.33 kohm |
+| C14 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 5dbcfc1 beside this checkout, alone but for the reading of its logs | SIGNOFF PASS for ota1; kauvet spec ERROR after 92 min, 43 of 48 items: sndr, sndr_chopped and model_agreement stopped at ss_cold in the block simulation (`doc/failures/overshoot-step-tail.md`), and ota1_loop stalled at ss_cold in state B (timestep too small on cellh, 3.9 us into the settling transient). Every other row met: convert 0.78 to 6.25 mV in both modes, mode change 0.78 mV, late bit changes 0, offset_trimmed_mc worst 0.186 mV, offset_trimmed_chopped_mc worst 0.192 mV (mean 0.057), offset_after_chop_mc worst 0.188 mV, untrimmed sigma 0.284 mV, noise 5.22 to 6.04 uVrms and chopped 3.75 to 4.66 uVrms, pm_ota1 68.1 to 69.0 deg, cap_match 0.338, 0.080, 0.044 %, chopper rows met |
 
 The ota1_loop deck with 3 um gate switches stalled under KLU at ff_hot (alone, past its
 5-minute limit) and ran with the sparse solver in 100 s at ff_hot and about 2 minutes at tt and
