@@ -152,7 +152,9 @@ returns it to state A at once, so one integration may see the change.
 
 ## Results
 
-The figures come from run C9 in `doc/runs.md`, the whole of CI at one commit. OTA1 is the
+The figures come from run C9 in `doc/runs.md`, the whole of CI at one commit, before the
+choppers were added. Run C14, with the choppers, and the chopped mode's figures are in the run
+record and the README. OTA1 is the
 extracted core (drawn from the kit's generators, capacitance extracted by Magic), every other
 block is schematic transistors, and the calibration logic runs through d_cosim. Corners: tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98
