@@ -105,14 +105,14 @@ def step_figures(time, level, start, stop):
     # enters the 0.5% band for the last time.
     error = np.abs(final - trace[peak:])
     outside = np.nonzero(error >= 5e-3 * swing)[0]
-    first = outside[-1:] + 1 if outside.size else np.array([0])
-    if first[0] >= error.size:
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if first >= error.size:
         raise MeasureError("the step does not settle to 0.5% of its swing")
-    last = np.nonzero(error[first[0]:] < 3e-4 * swing)[0]
+    last = np.nonzero(error[first:] < 3e-4 * swing)[0]
     if last.size == 0 or last[0] < 10:
         raise MeasureError("the step's tail does not fall from 0.5% to 0.03% of its swing")
-    window = slice(peak + first[0], peak + first[0] + last[0])
-    slope_fit = np.polyfit(grid[window] - grid[window][0], np.log(error[first[0]:first[0] + last[0]]), 1)[0]
+    window = slice(peak + first, peak + first + last[0])
+    slope_fit = np.polyfit(grid[window] - grid[window][0], np.log(error[first:first + last[0]]), 1)[0]
     if slope_fit >= 0:
         raise MeasureError("the step's tail does not decay")
     return float(rate), float(-1 / slope_fit)
