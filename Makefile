@@ -39,11 +39,17 @@ flow:
 pytest: env
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := signoff/ota1.toml signoff/kauvet.toml
+CONFIGS := ota1 kauvet
+.PHONY: $(CONFIGS:%=signoff-%)
 
+# The configurations run side by side, so the short one adds nothing to the wall time. Their
+# reports interleave by whole lines.
 signoff: env cosim layout
-	@echo "signoff: every configuration at every corner with the planted faults, about an hour on 8 cores"
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@echo "signoff: every configuration at every corner with the planted faults, about 90 minutes on 8 cores"
+	@$(MAKE) --no-print-directory -j2 --output-sync=line $(CONFIGS:%=signoff-%)
+
+$(CONFIGS:%=signoff-%): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 test: pytest signoff
 	@echo "open items (signoff/pending):"

@@ -15,7 +15,8 @@ deck = (root / "benches" / "offset.sp").read_text()
 deck = (deck.replace("HEADER", os.environ["SIGNOFF_HEADER"])
         .replace("NETLIST", os.environ["SIGNOFF_NETLIST"])
         .replace("ROOT/", f"{root}/")
-        .replace("TEND", f"{offset.END:.9g}"))
+        .replace("TEND", f"{offset.END:.9g}")
+        .replace("SEGCLOCKS", str(offset.SEGMENT_CLOCKS)))
 run = run_deck(folder, "offset", deck)
 if run.returncode != 0 or not (folder / "offset.dat").exists():
     sys.exit(f"offset: ngspice failed, see {folder / 'offset.log'}")
@@ -34,8 +35,8 @@ try:
     if offset.search_word(time, trims, done, supply) != code:
         raise ValueError("the circuit holds a word that its search did not end on")
     pulses, stuck = offset.chopper_states(time, table["v(xa.chb)"], supply)
-    if pulses < 14:
-        raise ValueError(f"the chopper took state B {pulses} times in a segment of 30 clocks")
+    if pulses < offset.SEGMENT_CLOCKS // 2 - 1:
+        raise ValueError(f"the chopper took state B {pulses} times in a segment of {offset.SEGMENT_CLOCKS} clocks")
     if stuck:
         raise ValueError("the chopper was in state B while chop was low")
     results = offset.figures(offset.segment_offsets_mv(time, table["gates"]))

@@ -5,7 +5,7 @@ Kauvet offset: the product's calibration, then OTA1's offset at the held word in
 
 .param tclk=3.90625u tramp=10u
 .param trst={tramp+4.25*tclk}
-.param tforce={tramp+84*tclk} tseg={30*tclk}
+.param tforce={tramp+84*tclk} tseg={SEGCLOCKS*tclk}
 
 * bench: supply, references, reference current and clock as in the modulator bench
 Vsupply vdd_s 0 pwl(0 0 {tramp} {vdd})
@@ -40,7 +40,8 @@ Vcode5 code5_a 0 pwl(0 {vdd} {t4} {vdd} {t4+1n} 0 {t5} 0 {t5+1n} {vdd})
 Vcode4 code4_a 0 pwl(0 0 {t5} 0 {t5+1n} {vdd})
 
 * The chopper runs in the second segment. chop rises and falls half a clock from a clock edge
-* and spans 31 edges, so a divider that missed its reset would be left in state B.
+* and spans one edge more than a segment has clocks, an odd count, so a divider that missed its
+* reset would be left in state B.
 Vchop chop_a 0 pwl(0 0 {t1-tclk/2} 0 {t1-tclk/2+1n} {vdd} {t2+tclk/2} {vdd} {t2+tclk/2+1n} 0)
 Vhalf half_a 0 0
 .model offset_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
@@ -64,9 +65,11 @@ Bdone cal_done_a 0 V=max(v(cal_done_w), v(force_a))
 
 * nulling servo, a bench instrument: from tforce it integrates OTA1's output and drives opposite
 * currents into OTA1's gates, which the calibration switches tie to VCMI. The offset is read as
-* the gate voltage difference, so the switches' resistance does not enter it. The cubic term
-* speeds the servo up while the output is saturated.
-Bintegrate servo 0 I=1e-7*(v(force_a) > {0.5*vdd} ? 1 : 0)*(v(xa.out1p,xa.out1n)+10*v(xa.out1p,xa.out1n)^3)
+* the gate voltage difference, so the switches' resistance does not enter it. A 1 Mohm load
+* across the outputs, also from tforce, brings OTA1's gain down to a few hundred, so the loop
+* stays linear and settles within a few clocks. It carries no current at the null.
+Bload xa.out1p xa.out1n I=(v(force_a) > {0.5*vdd} ? 1 : 0)*v(xa.out1p,xa.out1n)/1e6
+Bintegrate servo 0 I=3e-6*(v(force_a) > {0.5*vdd} ? 1 : 0)*v(xa.out1p,xa.out1n)
 Cintegrate servo 0 1n
 Rintegrate servo 0 1e12 noisy=0
 Bgatep 0 xa.x1p I=v(servo)/4e3

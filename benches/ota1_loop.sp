@@ -2,8 +2,9 @@
 
 * Every configuration has its own bias and ota1, so each AC run measures all of them at once.
 
-* KLU stalls the settling transient at some corners of both the schematic and the drawn core
-.options sparse
+* The settling transient stalls under KLU at some corners, and on the nearly floating nodes of
+* the trim cells that are off at ss_cold. The 1e14 ohm shunts carry under 0.02 pA.
+.options sparse rshunt=1e14
 
 .param period=3.90625u vcmi=0.45 state_b=0
 

@@ -1,5 +1,5 @@
 """SNDR bench: calibration on transistors, block simulations at the held word, then the model with
-a -3 dBFS sine, chopped when SIGNOFF_CHOP is 1."""
+a -3 dBFS sine in both modes."""
 import json
 import os
 import sys
@@ -22,16 +22,6 @@ SEED = 11
 folder = Path(os.environ["SIGNOFF_DIR"])
 temperature = float(os.environ["SIGNOFF_TEMP"])
 header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-# signoff passes the mode as a number, such as 1.0
-mode = os.environ.get("SIGNOFF_CHOP", "0")
-try:
-    chop = float(mode)
-except ValueError:
-    chop = None
-if chop not in (0.0, 1.0):
-    sys.exit(f"sndr: SIGNOFF_CHOP must be 0 or 1, not {mode!r}")
-chop = chop == 1.0
-
 # the word that calibration holds at this corner, from the modulator deck cut after cal_done
 run = run_deck(folder, "calibration", modulator.deck(Path.cwd(), header, netlist, 0.0, CALIBRATION_CLOCKS))
 if run.returncode != 0 or not (folder / "modulator.dat").exists():
@@ -59,14 +49,14 @@ signal_bin = spectrum.coherent_bin(60.0, model.FS, COUNT)
 amplitude = model.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
 clock = np.arange(SETTLE + COUNT)
 vin = amplitude * np.sin(2 * np.pi * signal_bin * (clock - SETTLE) / COUNT)
-bits = model.simulate(params, vin, clock.size, noise=True, seed=SEED, chop=chop)[SETTLE:]
-try:
-    found = spectrum.band_figures(bits * model.VREF, signal_bin, *BAND, model.FS)
-except MeasureError as error:
-    sys.exit(f"sndr: {error}")
-
-print(f"sndr_db = {found['sndr_db']:.4g}")
-print(f"inband_noise_uvrms = {found['noise_vrms'] * 1e6:.4g}")
-print(f"signal_mvrms = {found['signal_vrms'] * 1e3:.5g}")
+for suffix, chop in (("", False), ("_chopped", True)):
+    bits = model.simulate(params, vin, clock.size, noise=True, seed=SEED, chop=chop)[SETTLE:]
+    try:
+        found = spectrum.band_figures(bits * model.VREF, signal_bin, *BAND, model.FS)
+    except MeasureError as error:
+        sys.exit(f"sndr: {error}")
+    print(f"sndr{suffix}_db = {found['sndr_db']:.4g}")
+    print(f"inband_noise{suffix}_uvrms = {found['noise_vrms'] * 1e6:.4g}")
+    print(f"signal{suffix}_mvrms = {found['signal_vrms'] * 1e3:.5g}")
 print(f"ota1_gain_db = {20 * np.log10(np.interp(0.0, params.first.level_v, params.first.gain)):.4g}")
 print(f"ota2_gain_db = {20 * np.log10(np.interp(0.0, params.second.level_v, params.second.gain)):.4g}")

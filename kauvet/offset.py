@@ -6,7 +6,8 @@ from kauvet import measure
 TCLK = 3.90625e-6
 TRAMP = 10e-6
 START = TRAMP + 84 * TCLK          # the bench holds the word from here, after calibration
-SEGMENT = 30 * TCLK                # servo time at each code
+SEGMENT_CLOCKS = 16                # servo time at each code
+SEGMENT = SEGMENT_CLOCKS * TCLK
 WINDOW = 4 * TCLK                  # the servo is averaged over the last clocks of a segment
 # the held word unchopped, chopped, and unchopped again after chop fell at an odd clock count,
 # then codes 32, 0 and 63

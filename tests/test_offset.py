@@ -99,17 +99,17 @@ def _chopper_trace(first_b, last_b, also=()):
 
 
 def test_chopper_pulses_are_counted_in_the_chopped_segment():
-    time, chb = _chopper_trace(1, 31)
-    assert offset.chopper_states(time, chb, 1.8) == (15, False)
+    time, chb = _chopper_trace(1, offset.SEGMENT_CLOCKS + 1)
+    assert offset.chopper_states(time, chb, 1.8) == (offset.SEGMENT_CLOCKS // 2, False)
 
 
 def test_chopper_left_in_state_b_is_caught():
     late = offset.START + 3 * offset.SEGMENT - 2 * offset.TCLK
-    time, chb = _chopper_trace(1, 31, also=[late])
-    assert offset.chopper_states(time, chb, 1.8) == (15, True)
+    time, chb = _chopper_trace(1, offset.SEGMENT_CLOCKS + 1, also=[late])
+    assert offset.chopper_states(time, chb, 1.8) == (offset.SEGMENT_CLOCKS // 2, True)
     early = offset.START + 0.5 * offset.SEGMENT
-    time, chb = _chopper_trace(1, 31, also=[early])
-    assert offset.chopper_states(time, chb, 1.8) == (15, True)
+    time, chb = _chopper_trace(1, offset.SEGMENT_CLOCKS + 1, also=[early])
+    assert offset.chopper_states(time, chb, 1.8) == (offset.SEGMENT_CLOCKS // 2, True)
 
 
 def test_chopper_that_never_ran_counts_none():
@@ -118,6 +118,6 @@ def test_chopper_that_never_ran_counts_none():
 
 
 def test_chopper_stuck_in_state_b_to_the_end_is_caught():
-    time, chb = _chopper_trace(1, 31)
+    time, chb = _chopper_trace(1, offset.SEGMENT_CLOCKS + 1)
     chb[time > offset.START + 2 * offset.SEGMENT + offset.TCLK / 2] = 1.8
     assert offset.chopper_states(time, chb, 1.8)[1] is True

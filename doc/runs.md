@@ -7,6 +7,27 @@ runs below were made on this machine with 8 cores, one thread per ngspice proces
 fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
 
 
+## CI time after the chopped mode
+
+The landing check of 05196b3 stopped at its limit of 7200 s just after the specification part
+of `signoff/kauvet.toml` had finished, before the planted faults. Runs T1 to T11 looked for the
+time. Each ran from the working tree after 05196b3 on this machine, with other runs of this
+list beside it where the table says so. "Extracted" means OTA1 from `build/layout/ota1.gds`.
+
+| Run | What ran | Figures |
+|---|---|---|
+| T1 | the modulator deck of `signoff sim signoff/kauvet.toml modulator --corner tt` cut to 120 clocks, extracted, beside three whole modulator runs | 450 s of CPU; 62,639 accepted and 23,352 rejected time points, 3.5 iterations each, 70% of the time in device evaluation. 380 points a clock in calibration and 740 while converting, most of them within 4 ns of the phase edges |
+| T2 | T1 with `set xtrtol=7` | 263 s; bits differ from the first conversion clocks on |
+| T3 | `signoff sim signoff/kauvet.toml clockgen --corner tt,ss_cold,ff_hot` with `set xtrtol=7` | wrong decisions 1, 4 and 0 of 19; the chopper missed 4 and 13 of its changes at tt and ss_cold. Not kept |
+| T4 | T1 with `bypass=1`, beside T1 again | 484 s against 607 s; the same bits but for one tie at the first decision after the integrators' reset |
+| T5 | `signoff sim signoff/kauvet.toml clockgen --corner tt,ss_cold,ff_hot` with `bypass=1` | every figure as without it |
+| T6 | `signoff sim signoff/kauvet.toml sndr --corner tt` with `bypass=1` | the block simulation failed: the staircase transfer of an OTA did not rise throughout. Bypass is not kept |
+| T7 | `signoff sim signoff/kauvet.toml ota1_loop --corner tt,ss_cold,ff_hot --at state_b=0,1`, extracted, with `rshunt=1e14` on the sparse solver; before it the same with abstol 1e-11, and single decks with gmin 1e-11, KLU and bypass | pm_ota1 68.04 to 68.98 deg and pm_cm_ota1 53.88 to 56.44 deg in all six; abstol 1e-11 stalled at ss_cold in state A, gmin 1e-11 at 68 us, and bypass ran away at tt |
+| T8 | T1 with `itl4=30` | the same time points, no gain |
+| T9 | the modulator deck cut to 100 clocks, extracted, alone on the machine, at 05196b3 and at d5abdec (before the chopper) | 349 s and 308 s of CPU, 47,805 and 47,451 accepted points: the chopper's switches and the larger XM10 and XM11 cost 13% a clock |
+| T10 | the offset deck at tt with a proportional term added to the servo's integrator (0.5, 1 and 2 thousandths of the output), and with 12-clock segments proportional terms of 0.02 and 0.08 with a faster integrator, and 0.08 alone | every proportional term made the servo ring or stick; the integrator alone stays |
+| T11 | `signoff sim signoff/kauvet.toml sndr --corner tt`, both modes printed by one run | held code 32, sndr 96.06 dB, chopped 98.28 dB (X8: 98.28), noise 5.638 and 4.29 uVrms |
+
 ## Chopped mode
 
 Runs X1 to X9 were made from the working tree between commits 5ed9463 and 5dbcfc1, each in its
