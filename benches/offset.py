@@ -34,11 +34,13 @@ try:
     trims = [table[f"v(xa.trim{bit})"] for bit in range(5, -1, -1)]
     if offset.search_word(time, trims, done, supply) != code:
         raise ValueError("the circuit holds a word that its search did not end on")
-    pulses, stuck = offset.chopper_states(time, table["v(xa.chb)"], supply)
+    pulses, stuck, short = offset.chopper_states(time, table["v(xa.chb)"], supply)
     if pulses < offset.SEGMENT_CLOCKS // 2 - 1:
         raise ValueError(f"the chopper took state B {pulses} times in a segment of {offset.SEGMENT_CLOCKS} clocks")
     if stuck:
         raise ValueError("the chopper was in state B while chop was low")
+    if short:
+        raise ValueError(f"the chopper left state B within the clock {short} times")
     results = offset.figures(offset.segment_offsets_mv(time, table["gates"]))
 except ValueError as error:
     sys.exit(f"offset: {error}")

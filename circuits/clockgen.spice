@@ -158,17 +158,28 @@ XMchm2n mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMcht2n ma p2b mf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback gate, closed while phi2 is low
 XMcht2p ma phi2 mf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; feedback gate
 
-* slave: takes mb while phi2 is low, so chq = D from the falling edge of phi2
-XMcht3n sa p2b mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input gate, open while phi2 is low
-XMcht3p sa phi2 mb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input gate
+* slave clock: high from the fall of phi2 until the clock falls. The slave then closes at the
+* falling clock edge, one non-overlap delay before phi2 rises and opens the master, so the two
+* latches are never open together (with the slave on phi2 alone, a slow phi2 rise at ss_cold
+* opened both at once and the divider toggled a second time within the clock).
+XMsckp1 sckm phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; NOR of phi2 and clkb, two in series
+XMsckp2 sck clkb sckm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; NOR, two in series
+XMsckn1 sck phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR, phi2 closes the slave at once
+XMsckn2 sck clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR, the falling clock closes the slave
+XMsckbp sckb sck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; complement for the transmission gates
+XMsckbn sckb sck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; complement for the transmission gates
+
+* slave: takes mb while sck is high, so chq = D from the falling edge of phi2
+XMcht3n sa sck mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; input gate, open while sck is high
+XMcht3p sa sckb mb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; input gate
 XMchs1p1 sn1 sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NOR of sa and the reset, two in series
 XMchs1p2 chq chrst sn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NOR
 XMchs1n1 chq sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR
 XMchs1n2 chq chrst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR, reset clears chq: state A
 XMchs2p chqb chq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; feedback inverter, and D of the master
 XMchs2n chqb chq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback inverter
-XMcht4n sa phi2 chqb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback gate, closed while phi2 is high
-XMcht4p sa p2b chqb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; feedback gate
+XMcht4n sa sckb chqb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; feedback gate, closed while sck is low
+XMcht4p sa sck chqb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; feedback gate
 
 * chopper gate drivers: chb follows chq, cha its complement, two stages each
 XMchb1p chx chq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; first stage

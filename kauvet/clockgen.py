@@ -72,18 +72,6 @@ def figures(table, tclk):
     }
 
 
-def _changes(time, values, level):
-    """Times at which values cross level, either way, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.shape != values.shape or not np.all(np.isfinite(values)) or np.any(np.diff(time) <= 0):
-        raise MeasureError("a waveform is not finite, differs in length from time, or time does not rise")
-    above = values > level
-    steps = np.nonzero(above[:-1] != above[1:])[0]
-    t0, t1, v0, v1 = time[steps], time[steps + 1], values[steps], values[steps + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def chopper_figures(table, tclk):
     """Chopper clock figures: idle through calibration, one change a clock in the gap between
     phase 2 and phase 1 while chop is high, and state A once chop has fallen.
@@ -98,9 +86,9 @@ def chopper_figures(table, tclk):
     half = _column(table, "v(vdd)")[-1] / 2
     done = measure.first_crossing(time, _column(table, "v(cal_done)"), half)
     chop_fall = measure.first_crossing(time, _column(table, "v(chop)"), half, rising=False, after=done)
-    cha_changes = _changes(time, _column(table, "v(cha)"), half)
+    cha_changes = measure.crossings(time, _column(table, "v(cha)"), half)
     chb = _column(table, "v(chb)")
-    chb_changes = _changes(time, chb, half)
+    chb_changes = measure.crossings(time, chb, half)
     s2_starts, s2_ends = measure.pulses(time, _column(table, "v(s2)"), half)
     s1_starts, _ = measure.pulses(time, _column(table, "v(s1)"), half)
 

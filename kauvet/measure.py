@@ -141,6 +141,18 @@ def servo_offset_mv(time, nulling_input, start, stop):
     return float(-np.mean(nulling_input[keep]) * 1e3)
 
 
+def crossings(time, values, level):
+    """Times at which values cross level, either way, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or not np.all(np.isfinite(values)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("a waveform is not finite, differs in length from time, or time does not rise")
+    above = values > level
+    steps = np.nonzero(above[:-1] != above[1:])[0]
+    t0, t1, v0, v1 = time[steps], time[steps + 1], values[steps], values[steps + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def pulses(time, values, level):
     """Start and end of every pulse above level, as two arrays (linear interpolation).
 

@@ -90,6 +90,32 @@ def late_bit_changes(table, tclk):
     return changes
 
 
+def chopper_misses(table, tclk):
+    """Clocks after calibration in which the chopper does not do what chop asks: exactly one
+    change of chb from one rising clock edge to the next while chop is high, none while it is low.
+
+    The span from cal_done to the first rising edge after it, where the chopper waits for its
+    release in phase 1, and every clock that starts within one clock of a change of chop are left
+    out; a change of chb inside the first of these spans counts as a miss.
+    """
+    vdd = _column(table, "v(vdd)")[-1]
+    time = table["time"]
+    done = calibration_done(table)
+    rises = clock_edges(table, done)
+    if rises.size < 3:
+        raise MeasureError("fewer than two whole clocks after calibration")
+    chb = measure.crossings(time, _column(table, f"v({TOP}chb)"), vdd / 2)
+    chop = _column(table, "v(chop)")
+    moves = measure.crossings(time, chop, vdd / 2)
+    misses = int(np.any((chb >= done) & (chb < rises[0])))
+    for first, second in zip(rises[:-1], rises[1:]):
+        if np.any((moves > first - tclk) & (moves < second)):
+            continue
+        wanted = int(np.interp((first + second) / 2, time, chop) > vdd / 2)
+        misses += int(np.count_nonzero((chb >= first) & (chb < second)) != wanted)
+    return misses
+
+
 def error_split(table, tclk, vin, cycles=256):
     """Conversion error split into its circuit and end-state parts, from integrator 1's steps.
 
@@ -181,6 +207,7 @@ def figures(table, tclk, vin):
         "search_code": lambda: search_code(table, tclk),
         "out1_peak_mv": lambda: out1_peak_mv(table),
         "late_bit_changes": lambda: late_bit_changes(table, tclk),
+        "chop_missed": lambda: chopper_misses(table, tclk),
     }
     for name, step in steps.items():
         try:

@@ -61,8 +61,10 @@ def search_word(time, trims, done, supply):
 
 
 def chopper_states(time, chb, supply):
-    """Chopper state B pulses in the chopped segment, and whether state B shows in the unchopped
-    segments that measure (the held one, and the second half of the one after chop fell)."""
+    """Chopper state B pulses in the chopped segment, whether state B shows in the unchopped
+    segments that measure (the held one, and the second half of the one after chop fell), and how
+    many pulses before chop's fall last under three quarters of a clock, where each should last
+    one clock."""
     chopped = START + SEGMENT
     after = START + 2 * SEGMENT
     starts, ends = measure.pulses(time, chb, supply / 2)
@@ -70,4 +72,6 @@ def chopper_states(time, chb, supply):
     held = (starts < chopped) & (ends > START)
     settled = (ends > after + SEGMENT / 2) & (starts < after + SEGMENT)
     stuck = np.interp([START, after + SEGMENT], time, chb) > supply / 2
-    return int(np.count_nonzero(inside)), bool(np.any(held) or np.any(settled) or np.any(stuck))
+    short = inside & (ends < after) & (ends - starts < 0.75 * TCLK)
+    return (int(np.count_nonzero(inside)), bool(np.any(held) or np.any(settled) or np.any(stuck)),
+            int(np.count_nonzero(short)))

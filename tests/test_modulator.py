@@ -195,3 +195,71 @@ def test_calibrated_code_needs_the_search_to_end_on_the_held_word():
     table[f"v({TOP}trim1)"] = np.where(after, VDD, table[f"v({TOP}trim1)"])
     with pytest.raises(MeasureError, match="did not end on"):
         modulator.calibrated_code(table, TCLK)
+
+
+def _chopped(table, chop_fall=None):
+    """Adds chop and a chopper that changes a tenth of a clock after each rising edge from the first
+    whole clock after cal_done, and, if chop_fall is given, returns to state A there and stays."""
+    time = table["time"]
+    ramp = 10e-6
+    first = ramp + 81 * TCLK
+    clocks = np.floor((time - first - 0.1 * TCLK) / TCLK)
+    chb = np.where((time > first + 0.1 * TCLK) & (clocks % 2 == 0), VDD, 0.0)
+    chop = np.full_like(time, VDD)
+    if chop_fall is not None:
+        chop[time > chop_fall] = 0.0
+        chb[time > chop_fall] = 0.0
+    table["v(chop)"] = chop
+    table[f"v({TOP}chb)"] = chb
+    return table
+
+
+def test_chopper_that_changes_once_a_clock_misses_nothing():
+    assert modulator.chopper_misses(_chopped(synthetic()), TCLK) == 0
+
+
+def test_chopper_that_changes_twice_in_one_clock_misses_it():
+    table = _chopped(synthetic())
+    time = table["time"]
+    start = 10e-6 + 120 * TCLK
+    inside = (time > start + 0.5 * TCLK) & (time < start + 0.6 * TCLK)
+    table[f"v({TOP}chb)"][inside] = VDD - table[f"v({TOP}chb)"][inside]
+    assert modulator.chopper_misses(table, TCLK) == 1
+
+
+def test_chopper_that_stops_misses_every_clock_after():
+    table = _chopped(synthetic())
+    time = table["time"]
+    stop = 10e-6 + 300 * TCLK + TCLK / 2
+    table[f"v({TOP}chb)"][time > stop] = 0.0
+    # the record ends 397.5 clocks after the ramp: whole clocks from the rise at 301 to the one at 397
+    assert modulator.chopper_misses(table, TCLK) == 96
+
+
+def test_chopper_idle_while_chop_is_low():
+    table = _chopped(synthetic(), chop_fall=10e-6 + 200.25 * TCLK)
+    assert modulator.chopper_misses(table, TCLK) == 0
+    table["v(chop)"][:] = 0.0
+    table[f"v({TOP}chb)"][:] = 0.0
+    assert modulator.chopper_misses(table, TCLK) == 0
+    time = table["time"]
+    stray = (time > 10e-6 + 150.3 * TCLK) & (time < 10e-6 + 150.6 * TCLK)
+    table[f"v({TOP}chb)"][stray] = VDD
+    assert modulator.chopper_misses(table, TCLK) == 1
+
+
+def test_chopper_that_moves_before_its_release_is_caught():
+    table = _chopped(synthetic())
+    time = table["time"]
+    early = (time > 10e-6 + 80.5 * TCLK) & (time < 10e-6 + 80.7 * TCLK)
+    table[f"v({TOP}chb)"][early] = VDD
+    assert modulator.chopper_misses(table, TCLK) == 1
+
+
+def test_chopper_without_its_waveform_fails():
+    table = _chopped(synthetic())
+    del table[f"v({TOP}chb)"]
+    with pytest.raises(MeasureError):
+        modulator.chopper_misses(table, TCLK)
+    found, failed = modulator.figures(table, TCLK, 0.4)
+    assert "chop_missed" in failed

@@ -100,24 +100,36 @@ def _chopper_trace(first_b, last_b, also=()):
 
 def test_chopper_pulses_are_counted_in_the_chopped_segment():
     time, chb = _chopper_trace(1, offset.SEGMENT_CLOCKS + 1)
-    assert offset.chopper_states(time, chb, 1.8) == (offset.SEGMENT_CLOCKS // 2, False)
+    assert offset.chopper_states(time, chb, 1.8) == (offset.SEGMENT_CLOCKS // 2, False, 0)
 
 
 def test_chopper_left_in_state_b_is_caught():
     late = offset.START + 3 * offset.SEGMENT - 2 * offset.TCLK
     time, chb = _chopper_trace(1, offset.SEGMENT_CLOCKS + 1, also=[late])
-    assert offset.chopper_states(time, chb, 1.8) == (offset.SEGMENT_CLOCKS // 2, True)
+    assert offset.chopper_states(time, chb, 1.8) == (offset.SEGMENT_CLOCKS // 2, True, 0)
     early = offset.START + 0.5 * offset.SEGMENT
     time, chb = _chopper_trace(1, offset.SEGMENT_CLOCKS + 1, also=[early])
-    assert offset.chopper_states(time, chb, 1.8) == (offset.SEGMENT_CLOCKS // 2, True)
+    assert offset.chopper_states(time, chb, 1.8) == (offset.SEGMENT_CLOCKS // 2, True, 0)
 
 
 def test_chopper_that_never_ran_counts_none():
     time, chb = _chopper_trace(0, 0)
-    assert offset.chopper_states(time, chb, 1.8) == (0, False)
+    assert offset.chopper_states(time, chb, 1.8) == (0, False, 0)
 
 
 def test_chopper_stuck_in_state_b_to_the_end_is_caught():
     time, chb = _chopper_trace(1, offset.SEGMENT_CLOCKS + 1)
     chb[time > offset.START + 2 * offset.SEGMENT + offset.TCLK / 2] = 1.8
     assert offset.chopper_states(time, chb, 1.8)[1] is True
+
+
+def test_chopper_that_changes_twice_a_clock_is_caught():
+    time = np.arange(0, offset.END, offset.TCLK / 20)
+    chb = np.zeros_like(time)
+    start = offset.START + offset.SEGMENT
+    for clock in range(offset.SEGMENT_CLOCKS):
+        chb[(time > start + clock * offset.TCLK) & (time < start + (clock + 0.5) * offset.TCLK)] = 1.8
+    pulses, stuck, short = offset.chopper_states(time, chb, 1.8)
+    assert pulses == offset.SEGMENT_CLOCKS
+    assert short == offset.SEGMENT_CLOCKS
+    assert stuck is False

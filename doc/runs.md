@@ -7,6 +7,21 @@ runs below were made on this machine with 8 cores, one thread per ngspice proces
 fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
 
 
+## The chopper's divider
+
+Runs D1 to D5 were made from the working tree after commit 476372a on this machine. "Extracted"
+means OTA1 from `build/layout/ota1.gds` and every other block schematic.
+
+| Run | What ran | Figures |
+|---|---|---|
+| C15 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone made between 05196b3 and 476372a, with runs of this list beside it | offset at tt: trimmed 0.0037, chopped 0.0045, after chop 0.0037 mV, trim half range 8.458 mV; ff_hot 0.0045, 0.0050, 0.0045 mV, 8.72 mV; ss_cold 0.0026, 0.0040, 0.0026 mV, 8.095 mV, but 15 chopper pulses in a 16-clock segment (`doc/failures/chopper-divider-second-toggle.md`); mismatch samples 1 to 12 trimmed at most 0.18 mV, chopped at most 0.11 mV. Stopped by hand before the end |
+| C15b | the same on a clean clone of 476372a | `signoff run signoff/ota1.toml` SIGNOFF PASS; pytest 250 passed. Stopped by hand at 37 minutes, with 14 to 22 processes on the 8 cores, to free the machine |
+| D1 | a copy of the clockgen bench's deck at ss_cold with cal held high and cal_done raised by a source, as in the offset bench, old divider | the divider changed state twice in 3 of the 29 clocks after cal_done |
+| D2 | D1 with the slave of the divider on its own clock, at tt, ss_cold and ff_hot | one change in each of the 49 clocks after cal_done at every corner |
+| D3 | the clockgen deck of `signoff sim signoff/kauvet.toml clockgen --corner C`, C = tt, ss_cold, ff_hot, new divider, run by hand and read by `benches/clockgen_post.py` | chop_after_phase2 0.719, 1.188 and 0.496 ns; chop_before_phase1 13.75, 25.59 and 8.80 ns; strobe rows as before (6 calibration pulses, none missed or wrong) |
+| D4 | D3 at tt with `tests/faults/chopper_reset_missing.patch` on a copy | chop_left_in_b 1: the fault is caught |
+| D5 | `signoff sim signoff/kauvet.toml offset --corner C --samples 0`, C = tt, ss_cold, ff_hot, three at once, extracted, new divider | held code 32 at each; trimmed 0.0037, 0.0026 and 0.0045 mV; chopped 0.0045, 0.0039 and 0.0050 mV; after chop 0.0037, 0.0026 and 0.0045 mV; 9 state B pulses each, the first eight 0.998 of a clock long and the last cut by chop's fall at 0.486; 7.3 minutes wall at ss_cold |
+
 ## CI time after the chopped mode
 
 The landing check of 05196b3 stopped at its limit of 7200 s just after the specification part
