@@ -14,6 +14,10 @@ mkdir -p "$work"
 # working folder, so it runs from build/flow.
 export TMPDIR=/tmp
 cd "$work"
+# The flow runs its own steps one after another. Under `make -j2 signoff` the outer make's
+# job server reaches it through MAKEFLAGS, and its steps then start out of order (floorplan
+# before synthesis had written its constraints), so that is dropped here.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -f "$flow_home/Makefile" \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \

@@ -137,7 +137,7 @@ A, the state that calibration runs in, and the modulator works as in the unchopp
 
 | Signal | Timing |
 |---|---|
-| chopper clock | divide by two in clockgen, advancing on the fall of phi2 (end of phase 2), so the state changes 0.66 ns (tt) after s2 falls and at least 8.8 ns before s1 rises |
+| chopper clock | divide by two in clockgen: a master latch open while phi2 is high and a slave open from the fall of phi2 until the clock falls, so the two are never open together; the state changes 0.72 ns (tt) to 1.19 ns (ss_cold) after s2 falls and at least 8.8 ns before s1 rises (run D3, schematic clockgen) |
 | reset to state A | asserted at once while chop or cal_done is low, released only while phi1 is high |
 | first change | at the end of the first phase 2 after cal_done, or after chop rises |
 

@@ -9,7 +9,7 @@ fixed seeds that `signoff` gives. Where several ran at once, the wall time says 
 
 ## The chopper's divider
 
-Runs D1 to D5 were made from the working tree after commit 476372a on this machine. "Extracted"
+Runs D1 to D5 and E1 to E3 were made from the working tree after commit 476372a on this machine. "Extracted"
 means OTA1 from `build/layout/ota1.gds` and every other block schematic.
 
 | Run | What ran | Figures |
@@ -21,6 +21,10 @@ means OTA1 from `build/layout/ota1.gds` and every other block schematic.
 | D3 | the clockgen deck of `signoff sim signoff/kauvet.toml clockgen --corner C`, C = tt, ss_cold, ff_hot, new divider, run by hand and read by `benches/clockgen_post.py` | chop_after_phase2 0.719, 1.188 and 0.496 ns; chop_before_phase1 13.75, 25.59 and 8.80 ns; strobe rows as before (6 calibration pulses, none missed or wrong) |
 | D4 | D3 at tt with `tests/faults/chopper_reset_missing.patch` on a copy | chop_left_in_b 1: the fault is caught |
 | D5 | `signoff sim signoff/kauvet.toml offset --corner C --samples 0`, C = tt, ss_cold, ff_hot, three at once, extracted, new divider | held code 32 at each; trimmed 0.0037, 0.0026 and 0.0045 mV; chopped 0.0045, 0.0039 and 0.0050 mV; after chop 0.0037, 0.0026 and 0.0045 mV; 9 state B pulses each, the first eight 0.998 of a clock long and the last cut by chop's fall at 0.486; 7.3 minutes wall at ss_cold |
+| C16 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of e9cd0a9, from 00:41 to 02:51, with E1 to E3 beside it for about 50 minutes | SIGNOFF PASS for ota1 (spec 251 s); pytest 257 passed; kauvet SIGNOFF FAIL: spec 51 of 54 items in 7193 s, the three flow rows gave no value (`doc/failures/flow-under-parallel-make.md`); faults 5 of 5 caught in 466 s. Every other row met; chop_missed 0 in all seven modulator runs, convert 6.25 mV in the four chopped runs. Its wall time is not that of CI alone |
+| E1 | the tt, ss_cold and ff_hot modulator decks of C16 cut to 160 clocks with `bypass=1`, and the tt deck as it was, four at once beside C16 | the unchanged deck gave C16's bits to the last of 75 decisions compared: 92,761 accepted and 35,389 rejected time points, 451,553 iterations, 80% of 1850 s of CPU in device evaluation. With bypass the bits differ from the first decision on at every corner, for 10% less CPU. Not kept |
+| E2 | the decks of E1 with `reltol=1e-3`, three at once beside C16 | 62,463 accepted time points at tt (33% fewer), 927 s of CPU; late bit changes 0 and held code 32 at every corner in 75 decisions; tt's bits equal C16's for 67 decisions. Not kept: the SR latch in hold needs reltol 3e-4 (`doc/failures/latch-hold-integration.md`) |
+| E3 | `MAKEFLAGS="-j2 --output-sync=line" bash flow/run.sh`, on a copy with the old script and then with the fix | the old script failed as in C16; the fixed one ran the flow to its end |
 
 ## CI time after the chopped mode
 
