@@ -236,23 +236,26 @@ def test_chopper_that_stops_misses_every_clock_after():
     assert modulator.chopper_misses(table, TCLK) == 96
 
 
+def _raise_chb(table, first, last):
+    """chb high from first to last clocks after the ramp, a chopper change that is not due."""
+    time = table["time"]
+    window = (time > 10e-6 + first * TCLK) & (time < 10e-6 + last * TCLK)
+    table[f"v({TOP}chb)"][window] = VDD
+
+
 def test_chopper_idle_while_chop_is_low():
     table = _chopped(synthetic(), chop_fall=10e-6 + 200.25 * TCLK)
     assert modulator.chopper_misses(table, TCLK) == 0
     table["v(chop)"][:] = 0.0
     table[f"v({TOP}chb)"][:] = 0.0
     assert modulator.chopper_misses(table, TCLK) == 0
-    time = table["time"]
-    stray = (time > 10e-6 + 150.3 * TCLK) & (time < 10e-6 + 150.6 * TCLK)
-    table[f"v({TOP}chb)"][stray] = VDD
+    _raise_chb(table, 150.3, 150.6)
     assert modulator.chopper_misses(table, TCLK) == 1
 
 
 def test_chopper_that_moves_before_its_release_is_caught():
     table = _chopped(synthetic())
-    time = table["time"]
-    early = (time > 10e-6 + 80.5 * TCLK) & (time < 10e-6 + 80.7 * TCLK)
-    table[f"v({TOP}chb)"][early] = VDD
+    _raise_chb(table, 80.5, 80.7)
     assert modulator.chopper_misses(table, TCLK) == 1
 
 

@@ -24,44 +24,45 @@ chopped at fs/2, which moves their offset and flicker noise out of the band.
 
 ## Results
 
-OTA1 with its trim DAC and CMFB is drawn, placed and routed by a mixed-integer program, and
-extracted. Every figure below comes from run C9 in [doc/runs.md](doc/runs.md), the whole of CI
-at one commit, with OTA1 as the extracted core, every other block as schematic transistors, and
-`cal_sar` running through d_cosim in the modulator, offset, model_agreement and sndr benches.
-The sndr row comes from the Python model with its parameters from block simulations at the
-corner, and the model_agreement row sets the model against the transistors. Every bench runs
-with ngspice's gear integration at reltol 3e-4, and every transient with the KLU solver.
-[doc/datasheet.md](doc/datasheet.md) gives the same figures with the operation of the IP and
-its plots.
+OTA1 with its trim DAC, CMFB and choppers is drawn, placed and routed by a mixed-integer
+program, and extracted. Every figure below comes from run C17 in [doc/runs.md](doc/runs.md),
+the whole of CI at commit b405827 on a clean clone, with OTA1 as the extracted core, every other
+block as schematic transistors, and `cal_sar` running through d_cosim in the modulator, offset,
+model_agreement and sndr benches. The sndr rows come from the Python model with its parameters
+from block simulations at the corner, and the model_agreement row sets the model against the
+transistors. Every bench runs with ngspice's gear integration at reltol 3e-4, and every
+transient with the KLU solver. [doc/datasheet.md](doc/datasheet.md) gives the same figures with
+the operation of the IP and its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 6.25 | 6.25 | 0.78 | extracted |
-| circuit part of that error (printed) | | +0.032 | -0.005 | +0.020 | extracted |
+| convert_tt, convert: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 0.78 | 0.78 | 6.25 | extracted |
+| circuit part of that error (printed) | | +0.057 | -0.008 | +0.003 | extracted |
 | late_bit_changes (printed, must be 0) | | 0 | 0 | 0 | extracted |
+| chopper_idle: clocks in which the chopper moves | at most 0 | 0 | 0 | 0 | extracted |
 | cal_clocks: reset release to cal_done | at most 96 clocks | 75.75 | 75.75 | 75.75 | extracted |
-| power while converting | at most 250 uW (tt) | 151 | | | extracted |
-| startup: both OTA output common modes within 50 mV | at most 32 clocks | 3.95 | 1.95 | 4.95 | extracted |
-| held_code (modulator), out1_peak_mv | no limit | 32, 396 | 32, 329 | 32, 376 | extracted |
-| offset_trimmed | at most 0.5 mV | 0.004 | 0.002 | 0.005 | extracted |
-| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.230, signed mean +0.043 | | | extracted |
+| power while converting | at most 250 uW (tt) | 151.4 | | | extracted |
+| startup: both OTA output common modes within 50 mV | at most 32 clocks | 4.95 | 4.95 | 4.95 | extracted |
+| held_code (modulator), out1_peak_mv | no limit | 32, 393 | 32, 370 | 32, 393 | extracted |
+| offset_trimmed | at most 0.5 mV | 0.0037 | 0.0026 | 0.0045 | extracted |
+| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.160, signed -0.067 to +0.160, mean +0.055 | | | extracted |
 | offset_untrimmed_sigma (stretch) | no limit | 0.403 mV | | | extracted |
-| trim_half_range (stretch), mean of 16 at tt | no limit | 9.18 mV | 8.83 | 9.86 | extracted |
-| goal trim_cover_sigma | at least 4 | 22.8 | | | extracted |
-| noise, in band, estimate from .noise | at most 12 uVrms | 6.02 | 5.58 | 6.53 | extracted |
-| noise_stretch (stretch) | at most 8 uVrms | 6.02 | 5.58 | 6.53 | extracted |
-| sndr at -3 dBFS | at least 86 dB | 95.5 | 96.1 | 94.7 | model |
-| sndr_stretch (stretch) | at least 90 dB | 95.5 | 96.1 | 94.7 | model |
-| in-band noise of the model (printed) | | 6.02 | 5.62 | 6.62 | model |
-| model_agreement, worst of 0 and +/-0.4 V | at most 2 % FS | 0.98 | 0.98 | 0 | model and extracted |
-| pm_ota1 (both configurations) | at least 60 deg | 73.4 | 73.9 | 72.8 | extracted |
-| pm_cm_ota1 | at least 45 deg | 57.3 | 54.7 | 58.4 | extracted |
+| trim_half_range (stretch), mean of 16 at tt | no limit | 8.42 mV | 8.09 | 8.72 | extracted |
+| goal trim_cover_sigma | at least 4 | 20.9 | | | extracted |
+| noise, in band, estimate from .noise | at most 12 uVrms | 5.59 | 5.22 | 6.04 | extracted |
+| noise_stretch (stretch) | at most 8 uVrms | 5.59 | 5.22 | 6.04 | extracted |
+| sndr at -3 dBFS | at least 86 dB | 96.05 | 96.68 | 95.31 | model |
+| sndr_stretch (stretch) | at least 90 dB | 96.05 | 96.68 | 95.31 | model |
+| in-band noise of the model (printed) | | 5.65 | 5.24 | 6.15 | model |
+| model_agreement, worst of 0 and +/-0.4 V | at most 2 % FS | 0.98 | 0.98 | 0.98 | model and extracted |
+| pm_ota1 (both configurations), chopper in state A | at least 60 deg | 69.0 | 69.0 | 68.1 | extracted |
+| pm_cm_ota1 | at least 45 deg | 55.8 | 53.9 | 56.4 | extracted |
 | pm_ota2 | at least 60 deg | 81.3 | 81.4 | 81.2 | schematic |
 | pm_cm_ota2 | at least 45 deg | 83.6 | 85.1 | 84.0 | schematic |
-| cap_match_in, _fold, _out | at most 1 % | 0.073, 0.106, 0.048 | | | extracted |
+| cap_match_in, _fold, _out | at most 1 % | 0.338, 0.080, 0.044 | | | extracted |
 | strobe_search: strobe pulses in the search | exactly 6 | 6 | 6 | 6 | schematic |
 | strobe_converting, strobe_decisions: clocks without one pulse, wrong bits, of 19 | at most 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
-| strobe_width (shortest pulse), strobe_overlap (pulse past the start of phase 2) | at least 4 ns, at most 1 ns | 10.3, -0.006 | 19.5, +0.025 | 6.6, +0.025 | schematic |
+| strobe_width (shortest pulse), strobe_overlap (pulse past the start of phase 2) | at least 4 ns, at most 1 ns | 10.4, +0.020 | 19.5, +0.064 | 6.6, +0.049 | schematic |
 | logic_bench: failed checks | at most 0 | 0 | | | RTL |
 | logic_reset: unknown outputs | at most 0 | 0 | | | RTL |
 | flow_setup_slack, flow_hold_slack (slow and fast Liberty, 5% derate) | at least 0 ns | 1851, 0.152 | | | routed logic |
@@ -69,33 +70,39 @@ its plots.
 
 ### Chopped mode
 
-With chop high the same rows hold in the chopped mode. The figures below come from the runs X3
-to X8 in [doc/runs.md](doc/runs.md) on the extracted core (X5 to X7 with the first 2 um gate
-switches, before they were widened to 3 um for R24). Run C14, the whole of CI at commit
-5dbcfc1, met every chopped and unchopped row but four at ss_cold, which did not run: sndr,
-sndr_chopped and model_agreement stopped in their block simulation on an overshooting step
-(`doc/failures/overshoot-step-tail.md`, reader fixed after the run), and ota1_loop stalled in
-chopper state B. The unchopped table above is run C9's, before the choppers. C14's figures for
-both modes are in its row in [doc/runs.md](doc/runs.md).
+With chop high the same rows hold in the chopped mode; they stand in `signoff/kauvet.toml` with
+the specification's limits. The figures below are also run C17's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| convert_chopped, late_bit_changes_chopped | at most 14.4 mV, 0 | 6.25, 0 (X1, schematic) | | | schematic |
-| mode_change: four mode changes in the first 21 decisions | at most 14.4 mV | 6.25, late bits 0 | | | extracted (X7) |
-| offset_trimmed_chopped, offset_after_chop (no mismatch) | at most 0.5 mV | 0.0042, 0.0036 | | | extracted (X6) |
-| noise_chopped, estimate | at most 12 uVrms | 4.17 | 3.79 | 4.68 | extracted (X5) |
-| unchopped noise in the same run | at most 12 uVrms | 5.61 | 5.25 | 6.06 | extracted (X5) |
-| sndr_chopped | at least 86 dB | 98.28 | 99.14 | 97.16 | model (X8) |
-| pm_ota1_chopped, both chopper states | at least 60 deg | 68.8 | 68.4 | 68.1 | extracted (X4) |
-| chopper_after_phase2, chopper_before_phase1 | at least 0 ns | 0.66, 13.8 | 25.7 (before) | 8.8 (before) | schematic (X3) |
+| convert_chopped: conversion error at +0.4 V, 256 cycles | at most 14.4 mV | 6.25 | 6.25 | 6.25 | extracted |
+| circuit part of that error (printed) | | -0.054 | -0.075 | -0.108 | extracted |
+| late_bit_changes_chopped | at most 0 | 0 | 0 | 0 | extracted |
+| chopper_chopped: clocks without exactly one chopper change | at most 0 | 0 | 0 | 0 | extracted |
+| cal_clocks_chopped, startup_chopped | at most 96, 32 clocks | 75.75, 4.95 | 75.75, 4.95 | 75.75, 4.95 | extracted |
+| power_chopped | at most 250 uW (tt) | 151.6 | | | extracted |
+| mode_change: four mode changes in the first 21 decisions, error, late bits, chopper misses | at most 14.4 mV, 0, 0 | 6.25, 0, 0 | | | extracted |
+| offset_trimmed_chopped, offset_after_chop (no mismatch) | at most 0.5 mV | 0.0045, 0.0037 | 0.0039, 0.0026 | 0.0050, 0.0045 | extracted |
+| offset_trimmed_chopped_mc, 16 samples at tt | at most 0.5 mV | worst 0.219, signed -0.219 to +0.168, mean -0.009 | | | extracted |
+| offset_after_chop_mc, 16 samples at tt | at most 0.5 mV | worst 0.160 | | | extracted |
+| noise_chopped, estimate | at most 12 uVrms | 4.13 | 3.75 | 4.66 | extracted |
+| sndr_chopped | at least 86 dB | 98.28 | 99.16 | 97.21 | model |
+| in-band noise of the model, chopped (printed) | | 4.31 | 3.88 | 4.86 | model |
+| pm_ota1_chopped, pm_cm_ota1_chopped, chopper in state B | at least 60, 45 deg | 68.9, 55.8 | 68.9, 53.9 | 68.0, 56.4 | extracted |
+| chopper_after_phase2, chopper_before_phase1 | at least 0 ns | 0.72, 13.7 | 1.19, 25.6 | 0.49, 8.8 | schematic |
+| chopper_in_calibration, chopper_running, chopper_reset | at most 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | schematic |
 
-The chopped noise estimate is 1.44, 1.46 and 1.38 uVrms below the unchopped one (26, 28 and 23%),
+The chopped noise estimate is 1.46, 1.47 and 1.38 uVrms below the unchopped one (26, 28 and 23%),
 because the input pair's and the folding sources' flicker leaves the band. What stays is the
-white noise folded from the loop's bandwidth and kT/C, which chopping does not touch.
+white noise folded from the loop's bandwidth and kT/C, which chopping does not touch. In the
+chopped mode the trim cancels the chopped devices' offset, and the offset of the mismatch
+samples is that of the cascodes and output sources outside the choppers.
 
 The strobe rows are the project's own, on the comparator's decisions; the other rows are the
-specification's. The model's in-band noise stands beside the noise bench's estimate: 6.02
-against 6.02 uVrms at tt, 5.62 against 5.58 at ss_cold and 6.62 against 6.53 at ff_hot. Both
+specification's, or the specification's limits applied to the chopped mode. The model's in-band
+noise stands beside the noise bench's estimate: 5.65 against 5.59 uVrms at tt, 5.24 against 5.22
+at ss_cold and 6.15 against 6.04 at ff_hot (chopped: 4.31 against 4.13, 3.88 against 3.75, 4.86
+against 4.66). Both
 rest on the same .noise spectra and kT/C, but the model takes them through the loop as seeded
 sequences.
 
@@ -105,16 +112,18 @@ and Magic's rules, an LVS match, and pm_ota1 on the extracted core (the same fig
 The conversion error of a 256-cycle window carries an end-state term of about +1 or -6 mV, set
 by where integrator 1 stands when the window closes. The modulator bench therefore also fits
 integrator 1's clock-to-clock step against the bit and prints the circuit's own part of the
-error, under 0.04 mV at every corner, with the DAC's share of the step within 0.009% of its
-ideal value. The trim is centred: calibration holds code 32 at every corner, and the trimmed
-offset of the 16 mismatch samples ranges from -0.057 to +0.230 mV. The supply, temperature
+error, under 0.06 mV at every corner unchopped and 0.11 mV chopped, with the DAC's share of
+the step within 0.012% of its ideal value. The trim is centred: calibration holds code 32 at
+every corner, and the trimmed offset of the 16 mismatch samples ranges from -0.067 to +0.160 mV
+(chopped: -0.219 to +0.168 mV). The supply, temperature
 and passives crossings of the corners are in `runs/crossings-modulator.md` and
 `runs/crossings-offset-sndr.md`, and the model's linearity and long spectra in
 `runs/linearity.md` and `runs/spectrum.md`.
 
 ![bitstream and both integrator outputs at tt](doc/modulator_tt.png)
 
-The plot is drawn from run C9's waveform at tt.
+The plot is drawn from run C17's waveform at tt, unchopped. The datasheet has one of the chopped
+mode.
 
 ## Commands
 
@@ -125,7 +134,7 @@ writes `build/modulator_tt.png` (bitstream and both integrator outputs). It take
     make modulator
 
 The tests run pytest, then sign-off of every configuration, then print the open items. They
-take about an hour on 8 cores after the set-up:
+took 114 minutes on 8 cores in run C17, after the set-up:
 
     make test
 

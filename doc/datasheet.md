@@ -150,38 +150,51 @@ integrator 1's own swing in a whole-modulator run and is not resolved there. cho
 while converting. A rise starts the chopper at the next end of phase 2 after phase 1, and a fall
 returns it to state A at once, so one integration may see the change.
 
+![integrator 1 and the chopper in a chopped run at tt, and the running mean error](modulator_chopped_tt.png)
+
+The plot is drawn by `benches/plot_chopped.py` from the chopped modulator run at tt of run C16
+(OTA1 extracted, every other block schematic). chb (red, scaled) changes once a clock. The upper
+trace shows integrator 1 over 24 clocks, with the short excursions at the phase edges that the
+unchopped run shows as well (largest 0.73 V chopped, 0.71 V unchopped, against a settled peak of
+385 and 393 mV). Demodulated by the chopper state over the conversion, integrator 1's ripple at
+fs/2 reads -0.24 mV with a standard error of 6.2 mV, so it is not resolved under the signal. The
+lower trace is the running mean of the decisions minus the +0.4 V input; after 256 decisions it
+ends 6.25 mV below the input, inside the 14.4 mV limit (red).
+
 ## Results
 
-The figures come from run C9 in `doc/runs.md`, the whole of CI at one commit, before the
-choppers were added. Run C14, with the choppers, and the chopped mode's figures are in the run
-record and the README. OTA1 is the
-extracted core (drawn from the kit's generators, capacitance extracted by Magic), every other
-block is schematic transistors, and the calibration logic runs through d_cosim. Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98
-V, 70 C, low resistance and capacitance).
+The figures come from run C17 in `doc/runs.md`, the whole of CI at commit b405827 on a clean
+clone, in both modes. OTA1 is the extracted core (drawn from the kit's generators, capacitance
+extracted by Magic), every other block is schematic transistors, and the calibration logic runs
+through d_cosim. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and
+capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). Where two figures
+stand in a cell, the second is the chopped mode's.
 
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Conversion error | +0.4 V, 256-cycle bitstream mean | extracted | 6.25 mV | 6.25 mV | 0.78 mV | 14.4 mV max |
-| Circuit part of the conversion error | fit of integrator 1's steps | extracted | +0.032 mV | -0.005 mV | +0.020 mV | |
+| Conversion error | +0.4 V, 256-cycle bitstream mean, unchopped / chopped | extracted | 0.78 / 6.25 mV | 0.78 / 6.25 mV | 6.25 / 6.25 mV | 14.4 mV max |
+| Circuit part of the conversion error | fit of integrator 1's steps | extracted | +0.057 / -0.054 mV | -0.008 / -0.075 mV | +0.003 / -0.108 mV | |
+| Conversion error across four mode changes | chop changes in the first 21 decisions | extracted | 6.25 mV | | | 14.4 mV max |
 | Calibration time | reset release to cal_done | extracted | 75.75 clocks | 75.75 | 75.75 | 96 max |
-| Supply power | converting | extracted | 151 uW | | | 250 uW max at tt |
-| Start-up | both output common modes within 50 mV | extracted | 3.95 clocks | 1.95 | 4.95 | 32 max |
-| Trimmed offset | held word, DC bench | extracted | 0.004 mV | 0.002 mV | 0.005 mV | 0.5 mV max |
-| Trimmed offset, mismatch | 16 fixed seeds at tt, signed | extracted | -0.057 to +0.230 mV, mean +0.043 | | | 0.5 mV max |
+| Supply power | converting | extracted | 151.4 / 151.6 uW | | | 250 uW max at tt |
+| Start-up | both output common modes within 50 mV | extracted | 4.95 clocks | 4.95 | 4.95 | 32 max |
+| Trimmed offset | held word, DC bench, unchopped / chopped | extracted | 0.0037 / 0.0045 mV | 0.0026 / 0.0039 mV | 0.0045 / 0.0050 mV | 0.5 mV max |
+| Trimmed offset after chop fell | odd clock count, no new calibration | extracted | 0.0037 mV | 0.0026 mV | 0.0045 mV | 0.5 mV max |
+| Trimmed offset, mismatch | 16 fixed seeds at tt, signed | extracted | -0.067 to +0.160 mV, mean +0.055 / -0.219 to +0.168 mV, mean -0.009 | | | 0.5 mV max |
 | Untrimmed offset sigma | code 32, 16 seeds | extracted | 0.403 mV | | | |
-| Trim half range | codes 0 to 63 | extracted | 9.18 mV (mean of 16) | 8.83 mV | 9.86 mV | |
-| Input-referred noise | 0.5 to 250 Hz, estimate from .noise | extracted | 6.02 uVrms | 5.58 uVrms | 6.53 uVrms | 12 uVrms max |
-| SNDR | -3 dBFS, 0.5 to 250 Hz | model | 95.5 dB | 96.1 dB | 94.7 dB | 86 dB min |
-| In-band noise of the model | same run, without harmonics | model | 6.02 uVrms | 5.62 uVrms | 6.62 uVrms | |
-| Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean | model and extracted | 0.98 % FS | 0.98 % FS | 0 % FS | 2 % FS max |
-| OTA1 phase margin | worse of both phases | extracted | 73.4 deg | 73.9 | 72.8 | 60 min |
-| OTA1 common-mode phase margin | worst of four configurations | extracted | 57.3 deg | 54.7 | 58.4 | 45 min |
+| Trim half range | codes 0 to 63 | extracted | 8.42 mV (mean of 16) | 8.09 mV | 8.72 mV | |
+| Input-referred noise | 0.5 to 250 Hz, estimate from .noise | extracted | 5.59 / 4.13 uVrms | 5.22 / 3.75 uVrms | 6.04 / 4.66 uVrms | 12 uVrms max |
+| SNDR | -3 dBFS, 0.5 to 250 Hz | model | 96.05 / 98.28 dB | 96.68 / 99.16 dB | 95.31 / 97.21 dB | 86 dB min |
+| In-band noise of the model | same run, without harmonics | model | 5.65 / 4.31 uVrms | 5.24 / 3.88 uVrms | 6.15 / 4.86 uVrms | |
+| Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean, unchopped | model and extracted | 0.98 % FS | 0.98 % FS | 0.98 % FS | 2 % FS max |
+| OTA1 phase margin | worse of both phases, chopper in state A / B | extracted | 69.0 / 68.9 deg | 69.0 / 68.9 | 68.1 / 68.0 | 60 min |
+| OTA1 common-mode phase margin | worst of four configurations, state A / B | extracted | 55.8 / 55.8 deg | 53.9 / 53.9 | 56.4 / 56.4 | 45 min |
 | OTA2 phase margin | worse of both phases | schematic | 81.3 deg | 81.4 | 81.2 | 60 min |
 | OTA2 common-mode phase margin | worse of both phases | schematic | 83.6 deg | 85.1 | 84.0 | 45 min |
-| Capacitance balance of OTA1 | inp/inn, foldp/foldn, outp/outn | extracted | 0.073, 0.106, 0.048 % | | | 1 % max |
-| OTA1 output swing | largest excursion from VCMO, converting | extracted | 396 mV | 329 mV | 376 mV | |
-| Comparator strobe | pulse width, time past the start of phase 2 | schematic | 10.3 to 15.7 ns, -0.006 ns | 19.5 to 28.7 ns, +0.025 ns | 6.6 to 10.3 ns, +0.025 ns | |
+| Capacitance balance of OTA1 | inp/inn, foldp/foldn, outp/outn | extracted | 0.338, 0.080, 0.044 % | | | 1 % max |
+| OTA1 output swing | largest settled excursion from VCMO, converting | extracted | 393 / 385 mV | 370 / 376 mV | 393 / 411 mV | |
+| Comparator strobe | shortest pulse, time past the start of phase 2 | schematic | 10.4 ns, +0.020 ns | 19.5 ns, +0.064 ns | 6.6 ns, +0.049 ns | |
+| Chopper change | after phase 2 ends, before phase 1 starts | schematic | 0.72, 13.7 ns | 1.19, 25.6 ns | 0.49, 8.8 ns | 0 min |
 | Logic testbench, reset test | failed checks, unknown outputs | RTL | 0, 0 | | | 0 max |
 | Logic timing | worst setup and hold slack, slow and fast Liberty with 5% derate | routed logic | 1851 ns, 0.152 ns | | | 0 min |
 | Logic routing | DRC and antenna violations | routed logic | 0 | | | 0 max |
@@ -190,12 +203,12 @@ The noise figure is an estimate, as ngspice has no periodic noise analysis: the
 input-referred spectrum of OTA1 in its integrating phase over the band, plus its white floor
 folded by the ratio of the loop's dominant-pole noise bandwidth to fs/2, plus 4kT/(Cs1 OSR).
 The model's in-band noise comes from the same parts, taken through the loop, and sits within
-0.05 uVrms of it at every corner.
+0.21 uVrms of it at every corner in both modes.
 
 ![offsets of the mismatch samples](offset_mc.png)
 
 The offsets of the 16 mismatch samples are drawn by `benches/plot_results.py offset` from the
-offset bench's runs in C9.
+offset bench's runs in C9, before the choppers; C17's are in the table above.
 
 ## Known limits
 

@@ -1,7 +1,7 @@
 # Run record
 
-The README and the datasheet take their figures from run C9 (below); before it they took them
-from run C6, the whole of CI at one commit on
+The README and the datasheet take their figures from run C17 (below); before it they took them
+from runs C9 and C6, the whole of CI at one commit on
 a clean clone, in which OTA1 is the extracted core and every other block is schematic. The
 runs below were made on this machine with 8 cores, one thread per ngspice process and the
 fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
@@ -25,6 +25,7 @@ means OTA1 from `build/layout/ota1.gds` and every other block schematic.
 | E1 | the tt, ss_cold and ff_hot modulator decks of C16 cut to 160 clocks with `bypass=1`, and the tt deck as it was, four at once beside C16 | the unchanged deck gave C16's bits to the last of 75 decisions compared: 92,761 accepted and 35,389 rejected time points, 451,553 iterations, 80% of 1850 s of CPU in device evaluation. With bypass the bits differ from the first decision on at every corner, for 10% less CPU. Not kept |
 | E2 | the decks of E1 with `reltol=1e-3`, three at once beside C16 | 62,463 accepted time points at tt (33% fewer), 927 s of CPU; late bit changes 0 and held code 32 at every corner in 75 decisions; tt's bits equal C16's for 67 decisions. Not kept: the SR latch in hold needs reltol 3e-4 (`doc/failures/latch-hold-integration.md`) |
 | E3 | `MAKEFLAGS="-j2 --output-sync=line" bash flow/run.sh`, on a copy with the old script and then with the fix | the old script failed as in C16; the fixed one ran the flow to its end |
+| C17 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of b405827, from 02:56 to 04:50, with nothing else running but the reading of its logs and two plots | exit 0 in 114.1 min (6843 s). SIGNOFF PASS for ota1 (spec 335 s) and kauvet: spec 54 of 54 in 6120 s, faults 5 of 5 caught in 565 s; pytest 257 passed; `signoff/pending` empty. Its figures are the README's and the datasheet's. The whole-modulator runs took 26 to 30 minutes each with eight runs at once, and the last four (the chopped runs, which start after the nine model_agreement runs) ran from 04:09 to about 04:33 with three cores idle |
 
 ## CI time after the chopped mode
 
