@@ -8,7 +8,7 @@ layout: $(LAYOUT)/ota1.gds
 
 # Magic goes on after a Tcl error and exits 0, so each step removes its outputs first
 # and checks that they were written.
-$(LAYOUT)/ota1_groups.txt: layout/groups.tcl layout/draw.tcl layout/bend.txt
+$(LAYOUT)/ota1_groups.txt: layout/groups.tcl layout/groupkit.tcl layout/draw.tcl layout/bend.txt
 	mkdir -p $(LAYOUT)
 	rm -f $@ $(LAYOUT)/ota1_rails.txt
 	$(MAGIC) layout/groups.tcl < /dev/null > $(LAYOUT)/groups.log 2>&1
