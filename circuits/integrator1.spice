@@ -2,6 +2,8 @@
 .subckt integrator1 vdd vss inp inn vrefp vrefn vcmi xp xn outp outn s1 s1d s1db s2 s2d s2db
 + dacp dacpb dacn dacnb cal ota_reset int_reset
 
+* The drawn array also holds a ring of 30 dummy units with both plates on vss, which LVS drops.
+
 * Cs1 = 4 pF per side, sampled kT/C of 3 uVrms in band; four 1 pF units
 XCs1p1 sp bp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF unit, top plate on the summing side
 XCs1p2 sp bp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -85,22 +87,10 @@ XM12 outp int_reset outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XM13 outp int_resetb outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * control complements
-XM14 calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum inverter
-XM15 calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM16 ota_resetb ota_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM17 ota_resetb ota_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM18 int_resetb int_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM19 int_resetb int_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* estimated wire loads, MIM bottom plates at about 0.04 fF/um2
-Cwsp sp vss 30f
-Cwsn sn vss 30f
-Cwbp bp vss 100f ; wiring and the bottom plates of Cs1
-Cwbn bn vss 100f
-Cwfp fp vss 30f
-Cwfn fn vss 30f
-Cwxp xp vss 10f
-Cwxn xn vss 10f
-Cwop outp vss 350f ; wiring and the bottom plates of Cf1
-Cwon outn vss 350f
+XM14 calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter
+XM15 calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM16 ota_resetb ota_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM17 ota_resetb ota_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM18 int_resetb int_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM19 int_resetb int_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends integrator1

@@ -1,9 +1,19 @@
 * ota2: quarter-current folded-cascode OTA with switched-capacitor CMFB
 .subckt ota2 vdd vss inp inn outp outn vcmo vbn vbnc vbp vbpc phi1 phi2
 
-* input pair in its own well
-XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16 ; wide for weak inversion, area for offset and flicker
-XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 ad=14.5 as=29 pd=100.58 ps=201.16 ; matches XM1
+* input pair in its own well, each side in four units of a common-centroid row (ABBABAAB)
+* between two dummies
+XM1_1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; 100 wide in all, for weak inversion, area for offset and flicker
+XM1_2 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; unit 2 of 4
+XM1_3 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; unit 3 of 4
+XM1_4 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; unit 4 of 4
+XM2_1 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; matches XM1
+XM2_2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; unit 2 of 4
+XM2_3 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; unit 3 of 4
+XM2_4 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; unit 4 of 4
+
+XMD1 tail tail tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; a pair unit, off, at the row's left end so that both end units see a neighbour
+XMD2 tail tail tail tail sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16 ; a pair unit at the right end
 
 * tail, driven by the CMFB
 XM3 tail cmc vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 nf=6 ad=7.25 as=9.6667 pd=51.74 ps=68.9867 ; 6 uA at the vbp density, so cmc settles near vbp
@@ -58,13 +68,5 @@ XM28 rfnt phi2 outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 XM29 rfnt phi2b outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, mid-rail signal at low supply
 XM30 rfnb phi2 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
 XM31 rfnb phi2b cmc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, keeps charge injection on cmc small
-
-* wiring
-Ctail tail vss 5f
-Cfoldp foldp vss 5f
-Cfoldn foldn vss 5f
-Coutp outp vss 20f
-Coutn outn vss 20f
-Ccmc cmc vss 5f
 
 .ends ota2

@@ -500,3 +500,61 @@ proc channel_tracks {rows order} {
     }
     return $channels
 }
+
+# Files for the placer and the assembly
+
+proc read_bend {} {
+    global layoutdir
+    set handle [open $layoutdir/bend.txt]
+    set bend ""
+    foreach line [split [read $handle] "\n"] {
+        regexp {^bend_um\s*=\s*(\S+)} $line -> bend
+    }
+    close $handle
+    if {$bend eq ""} { error "no bend_um in layout/bend.txt" }
+    return $bend
+}
+
+# Every group is centred. chains gives each paired net's groups in route order, and corepins
+# the pins on the outline as {net x y}; a net's outline pin starts its chain.
+proc write_groups_file {path title outline pairs chains corepins} {
+    global groups group_info grid spacing routewidth
+    set handle [open $path w]
+    puts $handle "# $title"
+    puts $handle [format "outline %.2f %.2f" {*}$outline]
+    puts $handle "grid $grid"
+    puts $handle "spacing $spacing"
+    puts $handle "width $routewidth"
+    puts $handle "bend [read_bend]"
+    foreach name $groups {
+        puts $handle [format "group %s %.2f %.2f" $name [dict get $group_info $name width] [dict get $group_info $name height]]
+    }
+    foreach name $groups { puts $handle "centre $name" }
+    foreach {first second} $pairs { puts $handle "pair $first $second" }
+    dict for {net order} $chains {
+        foreach pin $corepins {
+            lassign $pin pnet px py
+            if {$pnet eq $net} { puts $handle [format "pin core %s %.2f %.2f" $net $px $py] }
+        }
+        foreach name $order {
+            foreach pin [dict get $group_info $name pins] {
+                lassign $pin pnet px py
+                if {$pnet eq $net} { puts $handle [format "pin %s %s %.2f %.2f" $name $net $px $py] }
+            }
+        }
+    }
+    close $handle
+}
+
+# met3 rails of every group, for the plain nets of the assembly
+proc write_rails {path} {
+    global groups group_info
+    set handle [open $path w]
+    puts $handle "# met3 rails of each group, from box edge to box edge: group net y"
+    foreach name $groups {
+        foreach rail [dict get $group_info $name rails] {
+            puts $handle [format "%s %s %.3f" $name {*}$rail]
+        }
+    }
+    close $handle
+}

@@ -234,17 +234,9 @@ build_group dac $dacrows $dacchannels {
     {left {cell0 cell1 cell2 cell3 cell4 cell5 cellc cellh dacb}
      right {cell0 cell1 cell2 cell3 cell4 cell5 cellc cellh dacb}}
 
-# Groups file
-
-set handle [open $layoutdir/bend.txt]
-set bend ""
-foreach line [split [read $handle] "\n"] {
-    regexp {^bend_um\s*=\s*(\S+)} $line -> bend
-}
-close $handle
-if {$bend eq ""} { error "no bend_um in layout/bend.txt" }
-
+# Groups file and rails
 # Side strips carry the paired routes, and the stack needs room between its groups.
+
 set widest 0
 set stack 0
 foreach name $groups {
@@ -255,49 +247,18 @@ set side 24.0
 set outline_w [snapup [expr {$widest + 2 * $side}] 0.1]
 set outline_h [snapup [expr {$stack + ([llength $groups] + 2) * 6.0 + 12.0}] 0.1]
 
-set handle [open $build/ota1_groups.txt w]
-puts $handle "# OTA1 device groups, written by layout/groups.tcl"
-puts $handle [format "outline %.2f %.2f" $outline_w $outline_h]
-puts $handle "grid $grid"
-puts $handle "spacing $spacing"
-puts $handle "width $routewidth"
-puts $handle "bend $bend"
-foreach name $groups {
-    puts $handle [format "group %s %.2f %.2f" $name [dict get $group_info $name width] [dict get $group_info $name height]]
-}
-foreach name $groups { puts $handle "centre $name" }
-foreach {first second} {inp inn g1 g2 foldp foldn srcp srcn outp outn} { puts $handle "pair $first $second" }
+set inlet [snapup [expr {[dict get $group_info inchop width] / 2.0 + 6.0}] 0.1]
+set corepins [list \
+    [list inn [expr {$outline_w / 2.0 - $inlet}] $outline_h] \
+    [list inp [expr {$outline_w / 2.0 + $inlet}] $outline_h]]
 
-# chain order of each paired net
-set chop_w [dict get $group_info inchop width]
-set inlet [snapup [expr {$chop_w / 2.0 + 6.0}] 0.1]
-puts $handle [format "pin core inn %.2f %.2f" [expr {$outline_w / 2.0 - $inlet}] $outline_h]
-puts $handle [format "pin core inp %.2f %.2f" [expr {$outline_w / 2.0 + $inlet}] $outline_h]
-foreach {net order} {
-    inn inchop inp inchop g2 {inchop pair} g1 {inchop pair}
-    foldp {pair dac outchop nstack} foldn {pair dac outchop nstack}
-    srcp {outchop nstack} srcn {outchop nstack}
-    outp {nstack pstack cmfb} outn {nstack pstack cmfb}
-} {
-    foreach name $order {
-        foreach pin [dict get $group_info $name pins] {
-            lassign $pin pnet px py
-            if {$pnet eq $net} {
-                puts $handle [format "pin %s %s %.2f %.2f" $name $net $px $py]
-            }
-        }
-    }
-}
-close $handle
-
-# Rails for the plain routing in layout/ota1.tcl
-set handle [open $build/ota1_rails.txt w]
-puts $handle "# met3 rails of each group, from box edge to box edge: group net y"
-foreach name $groups {
-    foreach rail [dict get $group_info $name rails] {
-        puts $handle [format "%s %s %.3f" $name {*}$rail]
-    }
-}
-close $handle
+write_groups_file $build/ota1_groups.txt "OTA1 device groups, written by layout/groups.tcl" \
+    [list $outline_w $outline_h] {inp inn g1 g2 foldp foldn srcp srcn outp outn} {
+        inn inchop inp inchop g2 {inchop pair} g1 {inchop pair}
+        foldp {pair dac outchop nstack} foldn {pair dac outchop nstack}
+        srcp {outchop nstack} srcn {outchop nstack}
+        outp {nstack pstack cmfb} outn {nstack pstack cmfb}
+    } $corepins
+write_rails $build/ota1_rails.txt
 
 quit -noprompt

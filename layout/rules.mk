@@ -17,7 +17,7 @@ $(LAYOUT)/ota1_groups.txt: layout/groups.tcl layout/groupkit.tcl layout/draw.tcl
 $(LAYOUT)/ota1_place.tcl: $(LAYOUT)/ota1_groups.txt kauvet/placer.py kauvet/layoutfile.py $(VENV)/installed
 	$(PYTHON) -m kauvet.placer $< $@
 
-$(LAYOUT)/ota1.gds: layout/ota1.tcl layout/draw.tcl $(LAYOUT)/ota1_place.tcl $(LAYOUT)/ota1_groups.txt
+$(LAYOUT)/ota1.gds: layout/ota1.tcl layout/assemble.tcl layout/draw.tcl $(LAYOUT)/ota1_place.tcl $(LAYOUT)/ota1_groups.txt
 	rm -f $@
 	$(MAGIC) layout/ota1.tcl < /dev/null > $(LAYOUT)/ota1.log 2>&1
 	test -f $@ || { grep -i -A3 error $(LAYOUT)/ota1.log; exit 1; }
@@ -28,3 +28,6 @@ bend:
 	rm -f layout/bend.txt
 	$(MAGIC) layout/bend.tcl < /dev/null > $(LAYOUT)/bend.log 2>&1
 	grep -q '^bend_um' layout/bend.txt || { grep -i -A3 error $(LAYOUT)/bend.log; exit 1; }
+
+# blocks drawn after OTA1, one fragment each
+include layout/integrator1.mk layout/ota2.mk
