@@ -25,9 +25,14 @@ XMevaln1 eval strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMevaln2 eval done vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fast end of evaluation
 
 * clocked tail and input pair
-XMtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sets the evaluation current
-XMinp xp inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3 um2 keeps offset sigma near 3.5 mV, narrow for kickback
-XMinn xn inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; matches XMinp
+XMtail_1 tail eval vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 wide in all, sets the evaluation current
+XMtail_2 tail eval vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; second half, mirrored about the pair's axis
+XMinp_1 xp inp tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 3 um2 in all keeps offset sigma near 3.5 mV, narrow for kickback
+XMinp_2 xp inp tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; unit 2 of 2, drawn ABBA with XMinn
+XMinn_1 xn inn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches XMinp
+XMinn_2 xn inn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; matches XMinp
+XMD1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; off, at the left end of the pair's row
+XMD2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; off, at the right end
 
 * regenerative latch, setb falls when inp > inn
 XMnx_set setb resetb xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; regeneration gm

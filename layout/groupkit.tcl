@@ -460,10 +460,12 @@ proc build_group {name rows channels pins rails risers {full 0}} {
     }
 
     # fixed outline, so the box is exactly the group's extent
+    # Track heights and the points along each track are kept for joins that a script draws.
     property FIXED_BBOX "0 0 [u $width] [u $height]"
     save $name
     lappend groups $name
-    dict set group_info $name [dict create width $width height $height pins $pinlist rails $raillist]
+    dict set group_info $name [dict create width $width height $height pins $pinlist rails $raillist \
+        tracks $track_y points $extent]
 }
 
 # Channel tracks in the order below-only, both, above-only, so that drops from

@@ -30,4 +30,4 @@ bend:
 	grep -q '^bend_um' layout/bend.txt || { grep -i -A3 error $(LAYOUT)/bend.log; exit 1; }
 
 # blocks drawn after OTA1, one fragment each
-include layout/integrator1.mk layout/ota2.mk
+include layout/integrator1.mk layout/ota2.mk layout/comparator.mk
