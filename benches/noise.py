@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kauvet import noise
+from kauvet import blocks, noise
 from kauvet.spice import figures, read_table, run_deck, subckt_devices
 
 FS = 256e3
@@ -36,8 +36,10 @@ settled = simulate("settle", circuit + sections["settle"]).get("settled_cmc")
 if settled is None:
     sys.exit("noise: the CMFB node did not settle")
 found = simulate("small", circuit + sections["holds"].replace("HOLD", f"{settled:.6g}") + sections["small"])
-if "cs1_f" not in found:
-    sys.exit("noise: Cs1 was not read")
+try:
+    found.update(blocks.integrator1_capacitors(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root))
+except blocks.BlockError as error:
+    sys.exit(f"noise: {error}")
 
 psd = np.loadtxt(folder / "noise_psd.dat", ndmin=2)
 gain = np.loadtxt(folder / "noise_gain.dat", ndmin=2)

@@ -73,7 +73,5 @@ unset wr_singlescale
 unset wr_vecnames
 ac dec 20 0.1 1e9
 wrdata noise_gain.dat v(out1p,out1n)
-let cs1 = 4*@c.xint1.xcs1p1.c1[capacitance]
-echo "cs1_f = $&cs1"
 .endc
 .end

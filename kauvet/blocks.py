@@ -184,6 +184,30 @@ def offset_at_zero(level, inputs):
     return float(np.interp(0.0, level, inputs))
 
 
+def integrator1_capacitors(folder, header, netlist, root):
+    """Cs1, Cf1 and the parasitic capacitance of integrator 1's summing node, in F per side.
+
+    benches/blocks/caps.sp reads them from AC currents on the block alone, so wiring and plate
+    coupling of an extracted block count where the charge goes: into Cs1 between the sampled
+    and the input plate, into Cf1 between the summing node and the output, and into cp1_f for
+    the rest of the summing node in phase 2.
+    """
+    folder, root = Path(folder), Path(root)
+    logs = _run_pair(folder, root, {"caps": {"HEADER": str(header), "NETLIST": str(netlist)}})
+    found = figures(logs["caps"])
+    results = {}
+    for name in ("cs1_f", "cf1_f", "cp1_f"):
+        if name not in found:
+            raise BlockError(f"blocks: caps.sp printed no {name}")
+        results[name] = found[name]
+    for name in ("cs1_f", "cf1_f"):
+        if not 0 < results[name] < 1e-9:
+            raise BlockError(f"blocks: {name} reads {results[name]} F")
+    if not 0 <= results["cp1_f"] < results["cs1_f"]:
+        raise BlockError(f"blocks: integrator 1's summing node reads {results['cp1_f']} F besides Cs1 and Cf1")
+    return results
+
+
 def simulate(folder, header, netlist, root, vdd, code):
     """Run the block decks of benches/blocks in folder and return their figures.
 
@@ -284,12 +308,13 @@ def simulate(folder, header, netlist, root, vdd, code):
         devices = subckt_devices(Path(netlist).read_text(), "ota1")
         chopped = noise.chopped_density(vectors, response["real(gain)"] + 1j * response["imag(gain)"], devices)
         results["ota1_chopped_noise_v2_hz"] = chopped.tolist()
-        for name in ("cs1", "cf1", "cs2", "cd2", "cf2"):
+        for name in ("cs2", "cd2", "cf2"):
             if not 0 < found[f"{name}_f"] < 1e-9:
                 raise MeasureError(f"{name} reads {found[f'{name}_f']} F")
             results[f"{name}_f"] = found[f"{name}_f"]
     except (MeasureError, KeyError, ValueError, OSError) as error:
         raise BlockError(f"blocks: held runs: {error}") from error
+    results.update(integrator1_capacitors(folder, header, netlist, root))
     return results
 
 

@@ -19,7 +19,7 @@ i1 + o1 and the one in state B is -i1 + o1, and the model takes vos1[n] as the o
 state itself, which is the same sum without its rounding.
 
 One integration step I(v, q) of an OTA with feedback capacitor Cf and sampling capacitors Cs
-(all of them, Ctotal) takes the charge q and moves the output from v towards the level v' that
+(all of them and the summing node's parasitic capacitance, Ctotal) takes the charge q and moves the output from v towards the level v' that
 satisfies charge conservation at the summing node,
 
     v' + (1 + Ctotal/Cf) g(v') = v + g(v) + q/Cf,    g(v) = integral from 0 to v of dv/A(v),
@@ -34,13 +34,14 @@ integrator v' = p v + A/(A + 1 + Ctotal/Cf) q/Cf, p = (A + 1)/(A + 1 + Ctotal/Cf
 - offsets: vos1 is OTA1's offset with the trim word (the word's step is already in it) in each
   state of its choppers, vos2 OTA2's, vc the comparator's; an OTA's offset and noise reach its
   integrator's input with unity gain through Cs;
-- capacitor ratios: Cs1, Cf1, Cs2, Cd2 and Cf2 as read from the simulated netlist;
+- capacitor ratios: Cs1, Cf1, Cs2, Cd2 and Cf2 as read from the simulated netlist, and Cp1, the
+  rest of integrator 1's summing node, which joins Ctotal;
 - noise e1: sampled kT/C of Cs1 (k1, 4kT/Cs1), OTA1's white noise sampled at the end of
   phase 2 (its floor times the loop's noise bandwidth) and OTA1's flicker noise shaped to the
   .noise spectrum above the floor, split into the devices outside the choppers (u1) and inside
   them (w1) by their own spectra; e2 the same for Cs2, Cd2 and OTA2, referred to v1.
 
-The sequences are seeded. The summing node's own parasitic capacitance and the references'
+The sequences are seeded. Integrator 2's summing-node parasitic capacitance and the references'
 noise are left out.
 """
 import math
@@ -57,7 +58,7 @@ FULL_SCALE = 0.72
 FLOOR_BAND = (10e3, FS)
 ZERO_CELSIUS = 273.15
 
-SCALARS = ("cs1_f", "cf1_f", "cs2_f", "cd2_f", "cf2_f",
+SCALARS = ("cs1_f", "cf1_f", "cp1_f", "cs2_f", "cd2_f", "cf2_f",
            "ota1_slew_v_per_s", "ota1_tau_s", "ota2_slew_v_per_s", "ota2_tau_s",
            "ota1_offset_v", "ota2_offset_v", "comparator_offset_v",
            "ota1_noise_bandwidth_hz", "ota2_noise_bandwidth_hz")
@@ -84,6 +85,7 @@ class Integrator:
     tau_s: float
     offset_v: float
     stage: str = "ota"
+    parasitic_f: float = 0.0
 
     def __post_init__(self):
         # capacitors, settling and offset
@@ -94,6 +96,8 @@ class Integrator:
                 raise ModelError(f"{name} must be positive and finite")
         if not (math.isfinite(self.dac_f) and self.dac_f >= 0):
             raise ModelError(f"the DAC capacitor of {self.stage}'s integrator must be finite and not negative")
+        if not (math.isfinite(self.parasitic_f) and self.parasitic_f >= 0):
+            raise ModelError(f"the summing node's parasitic capacitance of {self.stage}'s integrator must be finite and not negative")
         if not math.isfinite(self.offset_v):
             raise ModelError(f"{self.stage}_offset_v is not finite")
 
@@ -111,7 +115,7 @@ class Integrator:
         if np.any(np.diff(self.level_v) <= 0) or not self.level_v[0] < 0 < self.level_v[-1]:
             raise ModelError(f"{self.stage}_level_v must rise through zero without repeats")
 
-        total = self.sample_f + self.dac_f
+        total = self.sample_f + self.dac_f + self.parasitic_f
         # summing-node error g(v) and the charge balance F(v) = v + (1 + Ctotal/Cf) g(v)
         grid = np.linspace(self.level_v[0], self.level_v[-1], 4001)
         inverse = 1.0 / np.interp(grid, self.level_v, self.gain)
@@ -227,7 +231,8 @@ class Parameters:
                     raise ModelError(f"the block table {name} holds a value that is not finite")
         get = lambda name: float(figures[name])
         first = Integrator(get("cs1_f"), 0.0, get("cf1_f"), tables["ota1_level_v"], tables["ota1_gain"],
-                           get("ota1_slew_v_per_s"), get("ota1_tau_s"), -get("ota1_offset_v"), "ota1")
+                           get("ota1_slew_v_per_s"), get("ota1_tau_s"), -get("ota1_offset_v"), "ota1",
+                           get("cp1_f"))
         second = Integrator(get("cs2_f"), get("cd2_f"), get("cf2_f"), tables["ota2_level_v"], tables["ota2_gain"],
                             get("ota2_slew_v_per_s"), get("ota2_tau_s"), -get("ota2_offset_v"), "ota2")
         noise = {stage: (tables[f"{stage}_noise_hz"], tables[f"{stage}_noise_v2_hz"],

@@ -213,3 +213,67 @@ def test_step_figures_of_a_step_that_overshoots():
     found_rate, found_tau = blocks.step_figures(time, level, 5e-9, time[-1])
     assert found_rate == pytest.approx(rate, rel=0.01)
     assert found_tau == pytest.approx(tau, rel=0.03)
+
+
+ROOT = Path(__file__).parent.parent
+PORTS = ("vdd vss inp inn vrefp vrefn vcmi xp xn outp outn s1 s1d s1db s2 s2d s2db "
+         "dacp dacpb dacn dacnb cal ota_reset int_reset")
+
+
+def ideal_integrator(folder, sampled=(4e-12, 4e-12), integrating=(4e-12, 4e-12), parasitic=0.2e-12):
+    """Header and an integrator1 of ideal capacitors, wired as caps.sp sees each phase.
+
+    sampled is Cs between vcmi and each input (phase 1), integrating is Cs between each summing
+    node and its reference (phase 2), with Cf of 16 pF to the output and parasitic to vss.
+    """
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = folder / "integrator1.spice"
+    netlist.write_text(f""".subckt integrator1 {PORTS}
+Csp vcmi inp {sampled[0]}
+Csn vcmi inn {sampled[1]}
+Cip xn vrefp {integrating[0]}
+Cin xp vrefn {integrating[1]}
+Cfp xn outp 16p
+Cfn xp outn 16p
+Cpp xn vss {parasitic}
+Cpn xp vss {parasitic}
+.ends integrator1
+""")
+    return header, netlist
+
+
+def test_integrator1_capacitors_of_ideal_capacitors(tmp_path):
+    header, netlist = ideal_integrator(tmp_path)
+    found = blocks.integrator1_capacitors(tmp_path, header, netlist, ROOT)
+    assert found["cs1_f"] == pytest.approx(4e-12, rel=1e-4)
+    assert found["cf1_f"] == pytest.approx(16e-12, rel=1e-4)
+    assert found["cp1_f"] == pytest.approx(0.2e-12, rel=1e-3)
+
+
+def test_integrator1_capacitors_average_the_sides(tmp_path):
+    header, netlist = ideal_integrator(tmp_path, sampled=(4e-12, 4.4e-12), integrating=(4e-12, 4.4e-12))
+    found = blocks.integrator1_capacitors(tmp_path, header, netlist, ROOT)
+    assert found["cs1_f"] == pytest.approx(4.2e-12, rel=1e-4)
+    assert found["cp1_f"] == pytest.approx(0.2e-12, rel=1e-3)
+
+
+def test_integrator1_capacitors_take_cs1_from_phase_one(tmp_path):
+    # what couples to the input plate only in phase 2 counts as parasitic
+    header, netlist = ideal_integrator(tmp_path, integrating=(4.5e-12, 4.5e-12))
+    found = blocks.integrator1_capacitors(tmp_path, header, netlist, ROOT)
+    assert found["cs1_f"] == pytest.approx(4e-12, rel=1e-4)
+    assert found["cp1_f"] == pytest.approx(0.7e-12, rel=1e-3)
+
+
+def test_integrator1_capacitors_fail_on_a_negative_parasitic(tmp_path):
+    header, netlist = ideal_integrator(tmp_path, integrating=(3e-12, 3e-12))
+    with pytest.raises(blocks.BlockError, match="summing node"):
+        blocks.integrator1_capacitors(tmp_path, header, netlist, ROOT)
+
+
+def test_integrator1_capacitors_fail_without_the_block(tmp_path):
+    header, netlist = ideal_integrator(tmp_path)
+    netlist.write_text("* no subcircuit here\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.integrator1_capacitors(tmp_path, header, netlist, ROOT)

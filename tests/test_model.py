@@ -17,7 +17,7 @@ def block_figures(**changes):
     frequency = list(np.geomspace(0.1, 1e8, 91))
     psd = [1e-16 + 1e-12 / f for f in frequency]
     figures = {
-        "cs1_f": 4e-12, "cf1_f": 16e-12, "cs2_f": 0.5e-12, "cd2_f": 0.25e-12, "cf2_f": 1e-12,
+        "cs1_f": 4e-12, "cf1_f": 16e-12, "cp1_f": 0.2e-12, "cs2_f": 0.5e-12, "cd2_f": 0.25e-12, "cf2_f": 1e-12,
         "ota1_level_v": levels, "ota1_gain": [3000.0] * 41,
         "ota2_level_v": levels, "ota2_gain": [1000.0] * 41,
         "ota1_slew_v_per_s": 2e6, "ota1_tau_s": 80e-9, "ota2_slew_v_per_s": 1e6, "ota2_tau_s": 120e-9,
@@ -74,6 +74,23 @@ def test_leak_counts_the_dac_capacitor():
     assert 1 - integrator.step(-0.4, 0.0) / -0.4 == pytest.approx(1 / 102, rel=1e-6)
 
 
+def test_leak_counts_the_parasitic_capacitance():
+    # Cs = 1, Cp = 1, Cf = 2, A = 100: the same leak as a DAC capacitor of 1
+    integrator = model.Integrator(1.0, 0.0, 2.0, [-1, 0, 1], [100.0] * 3, 1e12, 1e-15, 0.0, "ota1", 1.0)
+    assert integrator.leak() == pytest.approx(1 / 102, rel=1e-9)
+    assert 1 - integrator.step(0.2, 0.0) / 0.2 == pytest.approx(1 / 102, rel=1e-6)
+    # the charge still moves the output by q/Cf
+    assert integrator.step(0.0, 0.2) == pytest.approx(0.1 * 100 / 102, rel=1e-6)
+
+
+def test_block_figures_carry_the_parasitic_capacitance():
+    params = Parameters.from_blocks(block_figures(cp1_f=0.8e-12), 27.0)
+    assert params.first.parasitic_f == 0.8e-12
+    assert params.second.parasitic_f == 0.0
+    # Ctotal/Cf = 4.8/16 = 0.3 at a gain of 3000
+    assert params.first.leak() == pytest.approx(0.3 / 3001.3, rel=1e-3)
+
+
 @pytest.mark.parametrize("level", [-0.8234, -0.3123, 0.0173, 0.4321, 0.7712])
 def test_leak_is_the_slope_of_the_step(level):
     levels = np.linspace(-1, 1, 21)
@@ -114,7 +131,7 @@ def test_block_figures_give_a_working_loop():
     assert np.mean(bits) * VREF == pytest.approx(-0.4, abs=1e-3)
 
 
-@pytest.mark.parametrize("name", ["cs1_f", "ota1_gain", "ota2_tau_s", "comparator_offset_v", "ota1_noise_hz"])
+@pytest.mark.parametrize("name", ["cs1_f", "cp1_f", "ota1_gain", "ota2_tau_s", "comparator_offset_v", "ota1_noise_hz"])
 def test_missing_block_figure_fails(name):
     figures = block_figures()
     del figures[name]
@@ -126,6 +143,8 @@ def test_missing_block_figure_fails(name):
     {"ota1_slew_v_per_s": "fast"},
     {"ota1_tau_s": float("nan")},
     {"cf1_f": -16e-12},
+    {"cp1_f": -0.2e-12},
+    {"cp1_f": "none"},
     {"ota2_gain": [1000.0] * 40},
     {"ota1_gain": [3000.0] * 40 + [0.0]},
     {"ota1_level_v": list(np.linspace(0.1, 1.0, 41))},
@@ -257,9 +276,10 @@ def spectrum_of_ota1(scale):
 
 
 def test_unchopped_bits_are_those_before_the_chopper():
-    # written by the model of the commit before the chopper, with the same figures and seed
+    # written by the model of the commit before the chopper, with the same figures and seed, and
+    # without a parasitic capacitance at the summing node, which that model did not have
     params = Parameters.from_blocks(block_figures(ota1_offset_v=2e-4, ota2_offset_v=1e-3, comparator_offset_v=3e-3,
-                                                  ota1_offset_b_v=-4e-4), 27.0)
+                                                  ota1_offset_b_v=-4e-4, cp1_f=0.0), 27.0)
     vin = 0.5 * np.sin(2 * np.pi * 37 * np.arange(4096) / 4096)
     bits = model.simulate(params, vin, 4096, noise=True, seed=9)
     before = (CASES / "model_bits_unchopped.txt").read_text().strip()

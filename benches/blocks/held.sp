@@ -1,4 +1,4 @@
-Kauvet blocks: both integrators held in phase 2, for the capacitors and the OTAs' noise
+Kauvet blocks: both integrators held in phase 2, for integrator 2's capacitors and the OTAs' noise
 .include HEADER
 .include NETLIST
 GEAR
@@ -80,17 +80,9 @@ Lcm2 hcm2 xota2.cmc 1e13
 
 .control
 op
-let cs1p = @c.xint1.xcs1p1.c1[capacitance] + @c.xint1.xcs1p2.c1[capacitance] + @c.xint1.xcs1p3.c1[capacitance] + @c.xint1.xcs1p4.c1[capacitance]
-let cs1n = @c.xint1.xcs1n1.c1[capacitance] + @c.xint1.xcs1n2.c1[capacitance] + @c.xint1.xcs1n3.c1[capacitance] + @c.xint1.xcs1n4.c1[capacitance]
-let cf1p = @c.xint1.xcf1p1.c1[capacitance] + @c.xint1.xcf1p2.c1[capacitance] + @c.xint1.xcf1p3.c1[capacitance] + @c.xint1.xcf1p4.c1[capacitance] + @c.xint1.xcf1p5.c1[capacitance] + @c.xint1.xcf1p6.c1[capacitance] + @c.xint1.xcf1p7.c1[capacitance] + @c.xint1.xcf1p8.c1[capacitance] + @c.xint1.xcf1p9.c1[capacitance] + @c.xint1.xcf1p10.c1[capacitance] + @c.xint1.xcf1p11.c1[capacitance] + @c.xint1.xcf1p12.c1[capacitance] + @c.xint1.xcf1p13.c1[capacitance] + @c.xint1.xcf1p14.c1[capacitance] + @c.xint1.xcf1p15.c1[capacitance] + @c.xint1.xcf1p16.c1[capacitance]
-let cf1n = @c.xint1.xcf1n1.c1[capacitance] + @c.xint1.xcf1n2.c1[capacitance] + @c.xint1.xcf1n3.c1[capacitance] + @c.xint1.xcf1n4.c1[capacitance] + @c.xint1.xcf1n5.c1[capacitance] + @c.xint1.xcf1n6.c1[capacitance] + @c.xint1.xcf1n7.c1[capacitance] + @c.xint1.xcf1n8.c1[capacitance] + @c.xint1.xcf1n9.c1[capacitance] + @c.xint1.xcf1n10.c1[capacitance] + @c.xint1.xcf1n11.c1[capacitance] + @c.xint1.xcf1n12.c1[capacitance] + @c.xint1.xcf1n13.c1[capacitance] + @c.xint1.xcf1n14.c1[capacitance] + @c.xint1.xcf1n15.c1[capacitance] + @c.xint1.xcf1n16.c1[capacitance]
 let cs2 = (@c.xint2.xcs2p.c1[capacitance] + @c.xint2.xcs2n.c1[capacitance])/2
 let cd2 = (@c.xint2.xcd2p.c1[capacitance] + @c.xint2.xcd2n.c1[capacitance])/2
 let cf2 = (@c.xint2.xcf2p.c1[capacitance] + @c.xint2.xcf2n.c1[capacitance])/2
-let cs1 = (cs1p + cs1n)/2
-let cf1 = (cf1p + cf1n)/2
-echo "cs1_f = $&cs1"
-echo "cf1_f = $&cf1"
 echo "cs2_f = $&cs2"
 echo "cd2_f = $&cd2"
 echo "cf2_f = $&cf2"
