@@ -39,7 +39,7 @@ flow:
 pytest: env
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := ota1 kauvet
+CONFIGS := kauvet ota1 ota2 integrator1 comparator
 .PHONY: $(CONFIGS:%=signoff-%)
 
 # The configurations run side by side, so the short one adds nothing to the wall time. Their
