@@ -1,13 +1,13 @@
 * comparator alone: offset from a slow ramp in both directions, decision time at 1 mV
 
 * strobe k rises at ts0 + k*tclk. Strobe 0 clears q, strobes 1 to 8 see +-1 mV alternating,
-* 9 to 117 ramp up through zero to +16 mV and 118 to 226 ramp back down to -16 mV. The ramps
+* 9 to 149 ramp up through zero to +32 mV and 150 to 290 ramp back down to -32 mV. The ramps
 * take 1 mV steps beyond 2 mV and 0.05 mV steps within it, so that the switching points are
-* found to 25 uV.
+* found to 25 uV, and an offset up to twice the row's limit is still found.
 * Every corner of the input lies half a clock away from the strobe edges: a corner on an edge
 * differs from it by rounding alone, and the time step then collapses.
 .param tclk=3.90625u ts0=1u vcm=0.9 rin=1k
-.param nstrobe=227 nalternate=8 tstop={ts0+nstrobe*tclk}
+.param nstrobe=291 nalternate=8 tstop={ts0+nstrobe*tclk}
 .csparam tclk={tclk}
 .csparam ts0={ts0}
 .csparam nstrobe={nstrobe}
@@ -33,9 +33,9 @@ Vd d 0 pwl(0 -20m
 + {ts0+5.5*tclk} 1m {ts0+5.5*tclk+1n} -1m
 + {ts0+6.5*tclk} -1m {ts0+6.5*tclk+1n} 1m
 + {ts0+7.5*tclk} 1m {ts0+7.5*tclk+1n} -1m
-+ {ts0+8.5*tclk} -1m {ts0+8.5*tclk+1n} -16m
-+ {ts0+22.5*tclk} -2m {ts0+102.5*tclk} 2m {ts0+116.5*tclk} 16m
-+ {ts0+117.5*tclk} 16m {ts0+131.5*tclk} 2m {ts0+211.5*tclk} -2m {ts0+225.5*tclk} -16m)
++ {ts0+8.5*tclk} -1m {ts0+8.5*tclk+1n} -32m
++ {ts0+38.5*tclk} -2m {ts0+118.5*tclk} 2m {ts0+148.5*tclk} 32m
++ {ts0+149.5*tclk} 32m {ts0+179.5*tclk} 2m {ts0+259.5*tclk} -2m {ts0+289.5*tclk} -32m)
 
 * inputs about the OTA output common mode, each through a mux switch's resistance, so that
 * kickback reaches them
@@ -94,7 +94,7 @@ end
 * Switching points. Each is the middle of the span between the first decision of the new sign
 * and the last of the old one, which are neighbours unless the ramp flips more than once.
 let first = nalternate + 1
-let turn = first + 109
+let turn = first + 141
 let flips_up = 0
 let flips_down = 0
 let k = first + 1
@@ -123,9 +123,11 @@ while k lt nstrobe
 end
 let ends_right = (bit[first] eq 0) & bit[turn - 1] & bit[turn] & (bit[nstrobe - 1] eq 0)
 
-* decision times of the alternating strobes, to the later of q and qb and to set or reset
+* decision times of the alternating strobes, to the later of q and qb and to set or reset; a
+* strobe whose outputs have not both moved by the time its bit is read has no decision time
 let decision = 0
 let latch = 0
+let untimed = 0
 let k = 1
 while k le nalternate
   let tfrom = ts0 + k * tclk - 2n
@@ -142,7 +144,11 @@ while k le nalternate
     meas tran tlatch when v(xcmp.reset)=$&half rise=1 td=$&tedge
   end
   if (tedge lt 0) | (tq lt 0) | (tqb lt 0) | (tlatch lt 0)
-    let missing = missing + 1
+    let untimed = untimed + 1
+  else
+    if max(tq, tqb) gt tedge + 200n
+      let untimed = untimed + 1
+    end
   end
   let decision = max(decision, max(tq, tqb) - tedge)
   let latch = max(latch, tlatch - tedge)
@@ -150,6 +156,7 @@ while k le nalternate
 end
 
 echo "missing_measures = $&missing"
+echo "untimed_decisions = $&untimed"
 if missing eq 0
   echo "wrong_decisions = $&wrong"
   echo "flips_up = $&flips_up"
@@ -165,7 +172,7 @@ if (missing eq 0) & ends_right & (flips_up gt 0) & (flips_down gt 0)
   echo "offset_abs_mv = $&offset_abs"
   echo "hysteresis_mv = $&hysteresis"
 end
-if missing eq 0
+if (missing eq 0) & (untimed eq 0)
   let decision_ns = 1e9 * decision
   let latch_ns = 1e9 * latch
   echo "decision_ns = $&decision_ns"

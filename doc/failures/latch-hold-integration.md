@@ -33,3 +33,12 @@ each clock and counts the bits that do not follow it (`strobe_decisions`).
 
 A looser trtol was one of the speed levers for the whole modulator. It is not used, because it
 multiplies exactly these flips.
+
+A later look at the flip (run E4 in the run record, the clockgen deck at ss_cold at reltol 1e-3)
+found it after the time step had doubled through 1.4, 2.8 and 3.4 ns with every node of the
+comparator flat and the strobe high. The next accepted point, 0.6 ns on, had q and qb swapped.
+50 or 200 fF on q and qb gave 9 wrong bits in 19, because the short set pulse then no longer
+turns the latch over, and a supply resistance of 1 uohm in place of 1 ohm left the count at 1.
+On the whole modulator, maxord=2 and itl4=30 each gave exactly the default's iterations and
+time points (maxord=3 gave 0.5% more iterations), so its rejected points (27% of those tried) are
+rejections by truncation error and not Newton failures. The benches stay at reltol 3e-4.
