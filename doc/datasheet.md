@@ -97,6 +97,34 @@ an earlier placement of the same groups with 2 um gate switches).
 
 The picture is drawn by `layout/picture.py` from `build/layout/ota1.gds`.
 
+## Other drawn blocks
+
+OTA2, integrator 1 and the comparator are drawn too, each by its own script from the kit's
+generators and the same group procedures (`layout/groupkit.tcl`), and each has a configuration
+of its own in `signoff/` with DRC in both decks, LVS, extraction and its rows on the extracted
+block alone. The whole modulator simulates all four drawn blocks extracted; the bias, clockgen,
+calmux, integrator 2 and the logic buffers stay schematic.
+
+| Block | Script | Size | Matching | Row on the extracted block | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| OTA2 | `layout/ota2_groups.tcl`, `layout/ota2.tcl` | 161.3 by 187.9 um | input pair ABBABAAB between dummies, other pairs mirrored, inp/inn, foldp/foldn and outp/outn routed by the MILP at one equivalent length each (16.0, 30.4 and 115.7 um) | pm_ota2, at least 60 deg | 80.8 | 80.9 | 80.7 |
+| integrator 1 | `layout/integrator1.tcl` | 275.1 by 258.2 um | the 40 units of Cs1 and Cf1 in one common-centroid array of 5 by 8 inside a ring of 30 dummies, top plates on the summing side, switches of the two sides mirrored | a1 from a clocked step against the schematic's 0.25, within 1% | +0.049% | +0.042% | +0.055% |
+| comparator | `layout/comparator.tcl` | 53.3 by 70.8 um | input pair D A B T T B A D with the tail in two halves, latch, precharge, output inverters and SR latch mirrored about the pair's axis | offset at most 15 mV; decision time at 1 mV at most 4 ns | under 0.025 mV, 2.52 ns | under 0.025 mV, 3.75 ns | 0.050 mV, 2.02 ns |
+
+The figures are those of runs F1 to F3 in the run record. In OTA2 the extracted capacitance of the
+paired nets differs by 0.18% (inp, inn), 0.01% (foldp, foldn) and 0.06% (outp, outn). In
+integrator 1 each unit carries about 47 fF of coupling between its plates beyond the MIM device,
+the same for Cs1 and Cf1, so a1 keeps its value while Cs1 reads 4.19 pF. The model takes Cs1,
+Cf1 and the summing node's remaining capacitance (0.22 pF a side) from the extracted block
+(`benches/blocks/caps.sp`). The comparator's decision time is 2.5 times the schematic's, from
+the wiring of its latch nodes, and its offset moves by about 9 mV for each femtofarad of
+imbalance on xp and xn, which the mirrored wiring holds to about 0.04 fF
+(`doc/failures/comparator-wiring-offset.md`).
+
+![drawn OTA2](ota2_layout.png) ![drawn integrator 1](integrator1_layout.png) ![drawn comparator](comparator_layout.png)
+
+The pictures are drawn by `layout/picture.py` from the GDS files in `build/layout/`.
+
 ## Model
 
 `kauvet/model.py` runs the loop's difference equations clock by clock. Each integrator step
@@ -230,8 +258,8 @@ offset bench's runs in C9, before the choppers; C17's are in the table above.
 - At ngspice's default reltol of 1e-3 the comparator's SR latch, holding its bit with both
   inputs low, can swap within one time step with nothing in the circuit moving, so every bench
   integrates with gear at reltol=3e-4 (`doc/failures/latch-hold-integration.md`).
-- The model leaves out the summing nodes' parasitic capacitance, the references' noise and the
-  comparator's noise. The mismatch run covers 16 fixed seeds at tt only.
+- The model takes integrator 1's summing-node capacitance from its extracted block, but leaves
+  out integrator 2's, the references' noise and the comparator's noise. The mismatch run covers 16 fixed seeds at tt only.
 - The chopped mode is judged by its own rows for conversion, calibration, power, start-up,
   offset (held word chopped, and unchopped again after chop fell at an odd clock count), noise,
   SNDR and OTA1's loop margins in both chopper states. The untrimmed offset and the trim range

@@ -7,6 +7,25 @@ runs below were made on this machine with 8 cores, one thread per ngspice proces
 fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
 
 
+## More drawn blocks
+
+Runs F1 to F9 were made on this machine from the working tree between commits ab5bcee and the
+CI run below, with other runs of this list beside them. "Four extracted" means OTA1, OTA2,
+integrator 1 and the comparator from their layouts in `build/layout/`, and every other block
+schematic.
+
+| Run | What ran | Figures |
+|---|---|---|
+| F1 | `signoff run signoff/ota2.toml` | SIGNOFF PASS: DRC clean in both decks, LVS matched (45 devices); pm_ota2 80.74 to 80.88 deg, pm_cm_ota2 82.81 to 84.09 deg on the extracted block (80.82, 80.88, 80.74 at tt, ss_cold, ff_hot); 30,300 um2 and 1103 fF of wiring. The paired nets differ by 0.18% (inp, inn), 0.01% (foldp, foldn) and 0.06% (outp, outn) in extracted capacitance |
+| F2 | `signoff run signoff/integrator1.toml` | SIGNOFF PASS: DRC clean, LVS matched with the 30 dummy units dropped as shorted; a1 +0.049, +0.042 and +0.055% from 0.25 at tt, ss_cold and ff_hot (0.25000 on the schematic, `signoff sim ... --schematic`); 71,031 um2 |
+| F3 | `signoff run signoff/comparator.toml` | SIGNOFF PASS: DRC clean, LVS matched; offset under the ramp's 25 uV step at tt and ss_cold and 0.050 mV at ff_hot; decision 2.52, 3.75 and 2.02 ns (schematic 1.02, 1.49 and 0.80 ns); no wrong decision; 3,774 um2 |
+| F4 | F3 with its planted fault (`tests/faults/comparator_xp_spur.patch`), first on a copy by hand, then by the configuration's own faults check | offset 25 to 31 mV, wrong decisions 90 to 102: caught by comparator_offset. faults 1 of 1 in 141 s |
+| F5 | `benches/blocks/caps.sp` at tt on integrator 1's schematic and on its extracted netlist | schematic: Cs1 3.99976 pF, Cf1 15.9990 pF, parasitic 0.019 pF; extracted: 4.19313, 16.7498 and 0.2155 pF, Cs1/Cf1 0.25034 |
+| F6 | `signoff sim signoff/kauvet.toml noise --corner tt`, OTA2 and integrator 1 extracted as well | 5.498 uVrms, chopped 4.025 uVrms, Cs1 read as 4.193 pF; 26 s |
+| F7 | the modulator deck at tt cut to 120 clocks, OTA1 alone extracted and four extracted, both at once beside other runs | 429.0 and 446.4 s of CPU (+4.1%): 63,150 and 64,175 accepted and 23,418 and 24,132 rejected time points, 303,846 and 305,933 iterations, 3087 and 3247 equations. With OTA1 alone extracted and nothing else running, the same deck took 332 s, 2.7 s a clock |
+| F8 | F7's four-extracted deck with maxord=2, maxord=3 and itl4=30, beside each other | maxord=2 and itl4=30: the default's iterations and points exactly; maxord=3: 0.5% more iterations. Not kept |
+| E4 | the clockgen deck at ss_cold at reltol 1e-3; then with 50 or 200 fF on q and qb; then with the supply's 1 ohm cut to 1 uohm | 1, 9 and 1 wrong decisions of 19 (`doc/failures/latch-hold-integration.md`) |
+
 ## The chopper's divider
 
 Runs D1 to D5 and E1 to E3 were made from the working tree after commit 476372a on this machine. "Extracted"
