@@ -9,7 +9,7 @@ fixed seeds that `signoff` gives. Where several ran at once, the wall time says 
 
 ## More drawn blocks
 
-Runs F1 to F9 were made on this machine from the working tree between commits ab5bcee and the
+Runs F1 to F8, E4, C18 and S1 were made on this machine from the working tree between commits ab5bcee and the
 CI run below, with other runs of this list beside them. "Four extracted" means OTA1, OTA2,
 integrator 1 and the comparator from their layouts in `build/layout/`, and every other block
 schematic.
@@ -25,6 +25,8 @@ schematic.
 | F7 | the modulator deck at tt cut to 120 clocks, OTA1 alone extracted and four extracted, both at once beside other runs | 429.0 and 446.4 s of CPU (+4.1%): 63,150 and 64,175 accepted and 23,418 and 24,132 rejected time points, 303,846 and 305,933 iterations, 3087 and 3247 equations. With OTA1 alone extracted and nothing else running, the same deck took 332 s, 2.7 s a clock |
 | F8 | F7's four-extracted deck with maxord=2, maxord=3 and itl4=30, beside each other | maxord=2 and itl4=30: the default's iterations and points exactly; maxord=3: 0.5% more iterations. Not kept |
 | E4 | the clockgen deck at ss_cold at reltol 1e-3; then with 50 or 200 fF on q and qb; then with the supply's 1 ohm cut to 1 uohm | 1, 9 and 1 wrong decisions of 19 (`doc/failures/latch-hold-integration.md`) |
+| C18 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 3b7b179, from 09:23 to 11:51, with nothing else running | exit 0 in 147.6 min (8857 s), against 114.1 min for C17. SIGNOFF PASS for ota1 (spec 358 s), ota2 (spec 24 s), integrator1 (spec 8 s), comparator (spec 65 s, faults 1 of 1 in 75 s) and kauvet: spec 54 of 54 in 7766 s (C17: 6120 s), faults 5 of 5 caught in 930 s (C17: 565 s), goal trim_cover_sigma 20.405; pytest 267 passed; `signoff/pending` empty. Each whole-modulator run took 35 to 42 minutes with eight runs at once (C17: 26 to 30), each offset run 19 to 20 minutes at the corners and 13 to 16 for the mismatch samples, each model_agreement run 33 to 42, sndr 6, ota1_loop 2.5 to 3.9, clockgen 2, noise and ota2_loop under a minute; the planted calmux fault 15.4 minutes. Its figures were not yet copied into the README and the datasheet, which keep C17's |
+| S1 | F7's 120-clock deck at tt, four extracted and OTA1 alone extracted (the other three blocks from `circuits/`), both at once on an otherwise idle machine, `set num_threads=1` | 496 and 471 s of user time (+5%). Without num_threads=1 ngspice ran two threads (546 and 572 s of user time). The same deck took 332 s alone in F7 on an earlier machine, so part of C18's longer runs may be the machine; a whole-length comparison of C17's and C18's modulator decks side by side was started and stopped after 25 minutes, unfinished, when the session's time ran out |
 
 ## The chopper's divider
 
