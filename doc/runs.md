@@ -9,8 +9,9 @@ fixed seeds that `signoff` gives. Where several ran at once, the wall time says 
 
 ## More drawn blocks
 
-Runs F1 to F8, E4, C18 and S1 were made on this machine from the working tree between commits ab5bcee and the
-CI run below, with other runs of this list beside them. "Four extracted" means OTA1, OTA2,
+Runs F1 to F8 and E4 were made from the working tree between commits ab5bcee and 3b7b179, with
+other runs of this list beside them; C18 is the whole of CI on a clean clone of 3b7b179, and S1
+was made after it on the same machine, set up afresh after F1 to F8. "Four extracted" means OTA1, OTA2,
 integrator 1 and the comparator from their layouts in `build/layout/`, and every other block
 schematic.
 
