@@ -77,6 +77,11 @@ Bgaten 0 xa.x1n I=-v(servo)/4e3
 
 
 .save v(chop_a) v(xa.chb) v(xa.x1p) v(xa.x1n) v(xa.trim5) v(xa.trim4) v(xa.trim3) v(xa.trim2) v(xa.trim1) v(xa.trim0) v(cal_done)
+* Solver pivoting: with integrator 1 extracted, KLU at its default relative pivot threshold of
+* 1e-3 took a third more Newton iterations on this deck than Sparse 1.3, or than KLU with the
+* schematic integrator, for the same time points. A threshold of 0.1 gives those iterations
+* back (runs K1 to K5 in the run record); the whole-modulator deck showed no such loss.
+.options pivrel=0.1
 .tran 100n TEND
 
 .control

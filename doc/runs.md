@@ -29,6 +29,30 @@ schematic.
 | C18 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 3b7b179, from 09:23 to 11:51, with nothing else running | exit 0 in 147.6 min (8857 s), against 114.1 min for C17. SIGNOFF PASS for ota1 (spec 358 s), ota2 (spec 24 s), integrator1 (spec 8 s), comparator (spec 65 s, faults 1 of 1 in 75 s) and kauvet: spec 54 of 54 in 7766 s (C17: 6120 s), faults 5 of 5 caught in 930 s (C17: 565 s), goal trim_cover_sigma 20.405; pytest 267 passed; `signoff/pending` empty. Each whole-modulator run took 35 to 42 minutes with eight runs at once (C17: 26 to 30), each offset run 19 to 20 minutes at the corners and 13 to 16 for the mismatch samples, each model_agreement run 33 to 42, sndr 6, ota1_loop 2.5 to 3.9, clockgen 2, noise and ota2_loop under a minute; the planted calmux fault 15.4 minutes. Its figures were not yet copied into the README and the datasheet, which keep C17's |
 | S1 | F7's 120-clock deck at tt, four extracted and OTA1 alone extracted (the other three blocks from `circuits/`), both at once on an otherwise idle machine, `set num_threads=1` | 496 and 471 s of user time (+5%). Without num_threads=1 ngspice ran two threads (546 and 572 s of user time). The same deck took 332 s alone in F7 on an earlier machine, so part of C18's longer runs may be the machine; a whole-length comparison of C17's and C18's modulator decks side by side was started and stopped after 25 minutes, unfinished, when the session's time ran out |
 
+### Solver pivoting
+
+Runs K1 to K6 were made from the working tree at cc83a76 (K1 also from a checkout of b405827,
+the commit of C17) on this machine, set up afresh after S1, with nothing else running but the
+runs named. User seconds moved by up to 30% with the number of runs sharing the machine, so
+the table compares Newton iterations where it can.
+
+| Run | What ran | Figures |
+|---|---|---|
+| K1 | `signoff sim signoff/kauvet.toml offset --corner tt --samples 0` at cc83a76 (four extracted) and at b405827 (OTA1 alone extracted), both at once | 826 and 502 s of user time (+65%), with 76,762 and 74,343 data rows; held code 32 and trimmed 0.0037205 and 0.0037377 mV in both |
+| K2 | the offset deck of K1 cut to 50 clocks (205.3 us), four extracted and with one or all of the three new blocks from `circuits/`, five at once | iterations / time points: four extracted 133,859 / 28,433; comparator schematic 133,676 / 28,409; integrator 1 schematic 99,232 / 28,435; OTA2 schematic 125,833 / 27,344; all three schematic 93,941 / 27,110. The extracted integrator 1 brings 35% more iterations for the same time points |
+| K3 | K2's four-extracted deck with integrator 1's extracted capacitors thinned: couplings under 10 fF dropped; none; only those to vss; without the two 0.75 pF fp-outp and fn-outn capacitors; without couplings to vdd, to the control lines, to the clock lines, or to vrefp, vrefn and vcmi | 99,210; 99,353; 98,981; 134,356; 133,685; 99,710; 99,103; 99,029 iterations. No single group of capacitors is the cause |
+| K4 | K2's decks on Sparse 1.3 instead of KLU, and K2's four-extracted deck with integrator 1 moved to the end of the netlist | Sparse: 98,840 iterations four extracted, 99,185 with integrator 1 schematic. KLU with integrator 1 last: 133,859, unchanged |
+| K5 | K2's four-extracted deck on KLU with `pivrel=0.1`, and with `pivtol=1e-10 pivrel=0.5`; the modulator deck cut to 54 clocks at tt, four extracted, at the default, with `pivrel=0.1`, and with integrator 1 schematic | offset deck: 98,744 and 98,833 iterations. Modulator deck: 106,572, 106,590 and 107,100: it shows no such loss, and is left at the default |
+| K6 | `signoff sim signoff/kauvet.toml offset --corner tt` and `--corner ss_cold`, four extracted, `pivrel=0.1` in the deck, both at once | 675 s of user time at tt (K1: 826) and 678 s at ss_cold. tt: trimmed 0.0037206, chopped 0.0044787, after chop 0.0037257 mV, half range 8.4584 mV, held 32, 9 state B pulses, equal to K1 in 4 to 5 digits; ss_cold: 0.0026188, 0.003874, 0.0026263 mV, 8.0948 mV, held 32. Still about 35% over C17's offset run. Kept in `benches/offset.sp` |
+
+Four whole-length (180-clock) offset decks, four extracted with `pivrel=0.1`, on Sparse, with
+integrator 1 schematic, and that with `pivrel=0.1`, were running when the machine was shut
+down; their figures were lost and are not in this table.
+
+The bench time-outs in `signoff/kauvet.toml` were raised after C18, whose slowest runs came
+within 7% of the old ones: to about twice the longest run of each bench in C18 (modulator 75
+minutes, model_agreement 90, offset 60, sndr 30, ota1_loop 15, clockgen 8).
+
 ## The chopper's divider
 
 Runs D1 to D5 and E1 to E3 were made from the working tree after commit 476372a on this machine. "Extracted"
