@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 from kauvet.spice import read_table
 
 source, target = sys.argv[1], sys.argv[2]
-TITLE = "Kauvet at tt, +0.4 V input, OTA1 extracted"
+TITLE = "Kauvet at tt, +0.4 V input, four blocks extracted"
 table = read_table(source)
 time = table.pop(next(iter(table))) * 1e3
 

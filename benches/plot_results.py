@@ -38,7 +38,7 @@ def calibration(source, target):
     axes[2].set_ylabel("V")
     axes[2].legend(loc="upper left", fontsize=8)
     axes[2].set_xlabel("clocks from reset release")
-    axes[0].set_title(f"calibration at tt, OTA1 extracted: code {code[-1]} held after {(done - release) / TCLK:.2f} clocks")
+    axes[0].set_title(f"calibration at tt, four blocks extracted: code {code[-1]} held after {(done - release) / TCLK:.2f} clocks")
     figure.tight_layout()
     figure.savefig(target)
 
@@ -65,7 +65,7 @@ def offset(folder, target):
     axis.set_xlabel("mismatch sample at tt")
     axis.set_ylabel("OTA1 offset (mV)")
     axis.legend(fontsize=8)
-    axis.set_title(f"{len(samples)} fixed-seed samples, OTA1 extracted")
+    axis.set_title(f"{len(samples)} fixed-seed samples, four blocks extracted")
     figure.tight_layout()
     figure.savefig(target)
 

@@ -48,7 +48,7 @@ conversion.
 ![calibration at tt](calibration_tt.png)
 
 The calibration transient above is drawn by `benches/plot_results.py calibration` from the tt
-waveform of the modulator bench in run C9 (OTA1 extracted). With no mismatch and the half-LSB
+waveform of the modulator bench in run C19 (four blocks extracted). With no mismatch and the half-LSB
 unit on, every trial above 32 reads too high, so the search clears each bit and ends on 32.
 
 | Block | Contents |
@@ -133,11 +133,11 @@ slews and settles through phase 2. OTA1's offset at the held word, OTA2's offset
 comparator's threshold shift the loop, and seeded sequences add sampled kT/C, each OTA's white
 noise over its loop's noise bandwidth and its flicker noise shaped to its .noise spectrum.
 `kauvet/blocks.py` gives the parameters from four block simulations at the corner, on the
-extracted OTA1: a clocked run of both integrators with a step in phase 2 (slew rate and time
+extracted OTA1, OTA2, integrator 1 and comparator: a clocked run of both integrators with a step in phase 2 (slew rate and time
 constant), the comparator's threshold found by a search, a DC staircase of both OTAs held in
 phase 2 (gain against output level and offset), and .noise and .ac with the capacitors read
-from the netlist. At tt OTA1's gain is 11,550 at zero and falls to half at +/-0.84 V
-differential, its slew rate is 4.3 V/us and its settling time constant 39 ns.
+from the netlist. At tt in run C19 OTA1's gain is 11,770 at zero and falls to half at
++/-0.84 V differential, its slew rate is 4.2 V/us and its settling time constant 35 ns.
 
 The sndr bench runs the model with noise for 2^19 clocks with a -3 dBFS sine at 61 bins (59.6
 Hz) and a Hann window, and counts bins 2 to 256 (0.98 to 250 Hz) with the signal's three bins
@@ -180,49 +180,52 @@ returns it to state A at once, so one integration may see the change.
 
 ![integrator 1 and the chopper in a chopped run at tt, and the running mean error](modulator_chopped_tt.png)
 
-The plot is drawn by `benches/plot_chopped.py` from the chopped modulator run at tt of run C16
-(OTA1 extracted, every other block schematic). chb (red, scaled) changes once a clock. The upper
-trace shows integrator 1 over 24 clocks, with the short excursions at the phase edges that the
-unchopped run shows as well (largest 0.73 V chopped, 0.71 V unchopped, against a settled peak of
-385 and 393 mV). Demodulated by the chopper state over the conversion, integrator 1's ripple at
-fs/2 reads -0.24 mV with a standard error of 6.2 mV, so it is not resolved under the signal. The
+The plot is drawn by `benches/plot_chopped.py` from the chopped modulator run at tt of run C19
+(four blocks extracted, every other block schematic). chb (red, scaled) changes once a clock. The
+upper trace shows integrator 1 over 24 clocks, with the short excursions at the phase edges that
+the unchopped run shows as well (largest 0.76 V chopped and 0.76 V unchopped after calibration,
+against a settled peak of 407 and 417 mV). Demodulated by the chopper state over the conversion,
+integrator 1's ripple at fs/2 reads 5.8 mV with a standard error of 6.2 mV, so it is not resolved
+under the signal. The
 lower trace is the running mean of the decisions minus the +0.4 V input; after 256 decisions it
 ends 6.25 mV below the input, inside the 14.4 mV limit (red).
 
 ## Results
 
-The figures come from run C17 in `doc/runs.md`, the whole of CI at commit b405827 on a clean
-clone, in both modes. OTA1 is the extracted core (drawn from the kit's generators, capacitance
-extracted by Magic), every other block is schematic transistors, and the calibration logic runs
-through d_cosim. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and
+The figures come from run C19 in `doc/runs.md`, the whole of CI at commit 2ad03f8 on a clean
+clone, in both modes. OTA1, OTA2, integrator 1 and the comparator are drawn from the kit's
+generators and extracted by Magic, and each bench simulates the extracted netlist of every
+drawn block it holds: the Source column names them, and "four extracted" is all four. The
+bias, clockgen, calmux, integrator 2 and the logic buffers are schematic transistors, and the
+calibration logic runs through d_cosim. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and
 capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). Where two figures
 stand in a cell, the second is the chopped mode's.
 
 | Parameter | Condition | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Conversion error | +0.4 V, 256-cycle bitstream mean, unchopped / chopped | extracted | 0.78 / 6.25 mV | 0.78 / 6.25 mV | 6.25 / 6.25 mV | 14.4 mV max |
-| Circuit part of the conversion error | fit of integrator 1's steps | extracted | +0.057 / -0.054 mV | -0.008 / -0.075 mV | +0.003 / -0.108 mV | |
-| Conversion error across four mode changes | chop changes in the first 21 decisions | extracted | 6.25 mV | | | 14.4 mV max |
-| Calibration time | reset release to cal_done | extracted | 75.75 clocks | 75.75 | 75.75 | 96 max |
-| Supply power | converting | extracted | 151.4 / 151.6 uW | | | 250 uW max at tt |
-| Start-up | both output common modes within 50 mV | extracted | 4.95 clocks | 4.95 | 4.95 | 32 max |
-| Trimmed offset | held word, DC bench, unchopped / chopped | extracted | 0.0037 / 0.0045 mV | 0.0026 / 0.0039 mV | 0.0045 / 0.0050 mV | 0.5 mV max |
-| Trimmed offset after chop fell | odd clock count, no new calibration | extracted | 0.0037 mV | 0.0026 mV | 0.0045 mV | 0.5 mV max |
-| Trimmed offset, mismatch | 16 fixed seeds at tt, signed | extracted | -0.067 to +0.160 mV, mean +0.055 / -0.219 to +0.168 mV, mean -0.009 | | | 0.5 mV max |
-| Untrimmed offset sigma | code 32, 16 seeds | extracted | 0.403 mV | | | |
-| Trim half range | codes 0 to 63 | extracted | 8.42 mV (mean of 16) | 8.09 mV | 8.72 mV | |
-| Input-referred noise | 0.5 to 250 Hz, estimate from .noise | extracted | 5.59 / 4.13 uVrms | 5.22 / 3.75 uVrms | 6.04 / 4.66 uVrms | 12 uVrms max |
-| SNDR | -3 dBFS, 0.5 to 250 Hz | model | 96.05 / 98.28 dB | 96.68 / 99.16 dB | 95.31 / 97.21 dB | 86 dB min |
-| In-band noise of the model | same run, without harmonics | model | 5.65 / 4.31 uVrms | 5.24 / 3.88 uVrms | 6.15 / 4.86 uVrms | |
-| Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean, unchopped | model and extracted | 0.98 % FS | 0.98 % FS | 0.98 % FS | 2 % FS max |
-| OTA1 phase margin | worse of both phases, chopper in state A / B | extracted | 69.0 / 68.9 deg | 69.0 / 68.9 | 68.1 / 68.0 | 60 min |
-| OTA1 common-mode phase margin | worst of four configurations, state A / B | extracted | 55.8 / 55.8 deg | 53.9 / 53.9 | 56.4 / 56.4 | 45 min |
-| OTA2 phase margin | worse of both phases | schematic | 81.3 deg | 81.4 | 81.2 | 60 min |
-| OTA2 common-mode phase margin | worse of both phases | schematic | 83.6 deg | 85.1 | 84.0 | 45 min |
-| Capacitance balance of OTA1 | inp/inn, foldp/foldn, outp/outn | extracted | 0.338, 0.080, 0.044 % | | | 1 % max |
-| OTA1 output swing | largest settled excursion from VCMO, converting | extracted | 393 / 385 mV | 370 / 376 mV | 393 / 411 mV | |
-| Comparator strobe | shortest pulse, time past the start of phase 2 | schematic | 10.4 ns, +0.020 ns | 19.5 ns, +0.064 ns | 6.6 ns, +0.049 ns | |
-| Chopper change | after phase 2 ends, before phase 1 starts | schematic | 0.72, 13.7 ns | 1.19, 25.6 ns | 0.49, 8.8 ns | 0 min |
+| Conversion error | +0.4 V, 256-cycle bitstream mean, unchopped / chopped | four extracted | 6.25 / 6.25 mV | 0.78 / 0.78 mV | 0.78 / 0.78 mV | 14.4 mV max |
+| Circuit part of the conversion error | fit of integrator 1's steps | four extracted | +0.017 / -0.037 mV | +0.008 / -0.028 mV | +0.027 / -0.029 mV | |
+| Conversion error across four mode changes | chop changes in the first 21 decisions | four extracted | 0.78 mV | | | 14.4 mV max |
+| Calibration time | reset release to cal_done | four extracted | 75.75 clocks | 75.75 | 75.75 | 96 max |
+| Supply power | converting | four extracted | 151.8 / 151.9 uW | | | 250 uW max at tt |
+| Start-up | both output common modes within 50 mV | four extracted | 4.95 clocks | 4.95 | 4.95 | 32 max |
+| Trimmed offset | held word, DC bench, unchopped / chopped | four extracted | 0.0037 / 0.0045 mV | 0.0026 / 0.0039 mV | 0.0044 / 0.0049 mV | 0.5 mV max |
+| Trimmed offset after chop fell | odd clock count, no new calibration | four extracted | 0.0037 mV | 0.0026 mV | 0.0044 mV | 0.5 mV max |
+| Trimmed offset, mismatch | 16 fixed seeds at tt, signed | four extracted | -0.094 to +0.071 mV, mean -0.006 / -0.207 to +0.204 mV, mean -0.017 | | | 0.5 mV max |
+| Untrimmed offset sigma | code 32, 16 seeds | four extracted | 0.414 mV | | | |
+| Trim half range | codes 0 to 63 | four extracted | 8.46 mV (mean of 16) | 8.09 mV | 8.72 mV | |
+| Input-referred noise | 0.5 to 250 Hz, estimate from .noise | OTA1, integrator 1 extracted | 5.50 / 4.03 uVrms | 5.15 / 3.66 uVrms | 5.92 / 4.52 uVrms | 12 uVrms max |
+| SNDR | -3 dBFS, 0.5 to 250 Hz | model on four extracted | 96.20 / 98.43 dB | 96.78 / 99.38 dB | 95.56 / 97.40 dB | 86 dB min |
+| In-band noise of the model | same run, without harmonics | model on four extracted | 5.55 / 4.22 uVrms | 5.19 / 3.79 uVrms | 5.97 / 4.75 uVrms | |
+| Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean, unchopped | model and four extracted | 0.98 % FS | 0.98 % FS | 0.98 % FS | 2 % FS max |
+| OTA1 phase margin | worse of both phases, chopper in state A / B | OTA1 extracted | 69.0 / 68.9 deg | 69.0 / 68.9 | 68.1 / 68.0 | 60 min |
+| OTA1 common-mode phase margin | worst of four configurations, state A / B | OTA1 extracted | 55.8 / 55.8 deg | 53.9 / 53.9 | 56.4 / 56.4 | 45 min |
+| OTA2 phase margin | worse of both phases | OTA2 extracted | 80.8 deg | 80.9 | 80.7 | 60 min |
+| OTA2 common-mode phase margin | worse of both phases | OTA2 extracted | 82.8 deg | 84.1 | 83.1 | 45 min |
+| Capacitance balance of OTA1 | inp/inn, foldp/foldn, outp/outn | OTA1 extracted | 0.338, 0.080, 0.044 % | | | 1 % max |
+| OTA1 output swing | largest settled excursion from VCMO, converting | four extracted | 417 / 407 mV | 392 / 366 mV | 417 / 409 mV | |
+| Comparator strobe | shortest pulse, time past the start of phase 2 | comparator extracted | 10.3 ns, +0.048 ns | 19.4 ns, +0.099 ns | 6.5 ns, +0.072 ns | |
+| Chopper change | after phase 2 ends, before phase 1 starts | comparator extracted | 0.72, 13.7 ns | 1.19, 25.6 ns | 0.49, 8.8 ns | 0 min |
 | Logic testbench, reset test | failed checks, unknown outputs | RTL | 0, 0 | | | 0 max |
 | Logic timing | worst setup and hold slack, slow and fast Liberty with 5% derate | routed logic | 1851 ns, 0.152 ns | | | 0 min |
 | Logic routing | DRC and antenna violations | routed logic | 0 | | | 0 max |
@@ -231,12 +234,12 @@ The noise figure is an estimate, as ngspice has no periodic noise analysis: the
 input-referred spectrum of OTA1 in its integrating phase over the band, plus its white floor
 folded by the ratio of the loop's dominant-pole noise bandwidth to fs/2, plus 4kT/(Cs1 OSR).
 The model's in-band noise comes from the same parts, taken through the loop, and sits within
-0.21 uVrms of it at every corner in both modes.
+0.24 uVrms of it at every corner in both modes.
 
 ![offsets of the mismatch samples](offset_mc.png)
 
 The offsets of the 16 mismatch samples are drawn by `benches/plot_results.py offset` from the
-offset bench's runs in C9, before the choppers; C17's are in the table above.
+offset bench's runs in C19, four blocks extracted; the chopped ones are in the table above.
 
 ## Known limits
 

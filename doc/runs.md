@@ -1,8 +1,9 @@
 # Run record
 
-The README and the datasheet take their figures from run C17 (below); before it they took them
-from runs C9 and C6, the whole of CI at one commit on
-a clean clone, in which OTA1 is the extracted core and every other block is schematic. The
+The README and the datasheet take their figures from run C19 (below), the whole of CI at one
+commit on a clean clone with OTA1, OTA2, integrator 1 and the comparator extracted; before it
+they took them from runs C17, C9 and C6, in which OTA1 is the extracted core and every other
+block is schematic. The
 runs below were made on this machine with 8 cores, one thread per ngspice process and the
 fixed seeds that `signoff` gives. Where several ran at once, the wall time says so.
 
@@ -52,6 +53,34 @@ down; their figures were lost and are not in this table.
 The bench time-outs in `signoff/kauvet.toml` were raised after C18, whose slowest runs came
 within 7% of the old ones: to about twice the longest run of each bench in C18 (modulator 75
 minutes, model_agreement 90, offset 60, sndr 30, ota1_loop 15, clockgen 8).
+
+### CI with four blocks extracted
+
+C19 is the whole of CI on a clean clone of 2ad03f8; its figures are the README's and the
+datasheet's. Runs W1 to W7 were made on the same machine from copies of C19's tt modulator
+deck (344 clocks, `build/signoff/kauvet/spec/modulator/tt/run.sp` with its `cells.spice`), run
+by `ngspice -b` under `/usr/bin/time`, one thread each; "OTA1 alone" means OTA2, integrator 1
+and the comparator from `circuits/` in that `cells.spice`.
+
+| Run | What ran | Figures |
+|---|---|---|
+| C19 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 2ad03f8, from 18:00 to 20:30, with W1 to W3 beside it from 19:40 (when six of its runs were left, on five to six cores) and W4 and W5 from 20:22 (during the planted faults) | exit 0 in 150.1 min (9004 s). SIGNOFF PASS for ota1 (spec 356 s), ota2 (spec 17 s), integrator1 (spec 5 s), comparator (spec 46 s, faults 1 of 1 in 49 s) and kauvet: spec 54 of 54 in 8370 s (C18: 7766 s), faults 5 of 5 caught in 517 s (C18: 930 s), goal trim_cover_sigma 20.405; pytest 267 passed; `signoff/pending` empty. ngspice time of each run, eight at once: unchopped modulator 35 to 37 minutes (6.1 to 6.4 s a clock), chopped modulator and mode change 42 to 47 (with W1 to W3 beside them), model_agreement 38 to 48 with its block simulations, offset 10 to 15 (C18: 13 to 20), sndr 8 to 9, ota1_loop 3.6 to 5.7, clockgen 2 to 3, logic_flow 1.4, noise, ota2_loop and capmatch under a minute |
+| W1 | the deck, four extracted, beside C19's last runs (seven to eight processes on the 8 cores) | 2242 s of user time, 6.5 s a clock |
+| W2 | W1 with `.options pivrel=0.1`, beside W1 | 2247 s: no gain on this deck, as in K5; not kept |
+| W3 | W1 with OTA1 alone extracted, beside W1 | 2008 s, 5.8 s a clock: the four extracted blocks cost 11.6% more |
+| W4 | W1 with `rusage all`, beside W5 only | 1483 s of user time (4.3 s a clock), 24.8 minutes; 1,109,269 transient iterations, 230,546 accepted and 90,338 rejected time points, 3247 equations; 1043 s of the 1486 s analysis in matrix load. The same deck took 51% more CPU in W1, with seven runs beside it, than here with one |
+| W5 | W4 on Sparse 1.3 (no `klu`), beside W4 | 1,109,504 iterations and 230,568 accepted points, 2018 s (+36%): KLU stays |
+| W6 | W4 cut to 120 clocks, four extracted, alone on the idle machine | 471.6 s of user time, 3.93 s a clock; 305,679 iterations, 64,161 accepted and 24,100 rejected points |
+| W7 | W6 with OTA1 alone extracted, alone on the idle machine | 436.3 s of user time, 3.64 s a clock; 303,857 iterations, 62,919 accepted and 23,544 rejected points |
+
+On this machine the four extracted blocks cost 8.1% a clock more than OTA1 alone with
+nothing else running (W6 against W7: 3.93 against 3.64 s a clock) and 11.6% in a full run
+with seven others beside it (W1 against W3). Most of C19's growth over C17 (114 minutes) is
+elsewhere: the same run takes half as long again with seven others beside it as with one (W1
+against W4), and F7, on an earlier machine, took 332 s for the OTA1-alone 120-clock deck where
+W7 takes 436 s here. C19 took 150 minutes against the landing check's limit of 7200 s; at
+C17's ratio of the landing machine to this one (6583 to 6843 s) it would need about 8700 s
+there.
 
 ## The chopper's divider
 
