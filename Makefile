@@ -42,7 +42,7 @@ pytest: env
 CONFIGS := kauvet ota1 ota2 integrator1 comparator
 .PHONY: $(CONFIGS:%=signoff-%)
 
-# The configurations run side by side, so the short one adds nothing to the wall time. Their
+# The configurations run two at a time, so the short ones run beside kauvet. Their
 # reports interleave by whole lines.
 signoff: env cosim layout
 	@echo "signoff: every configuration at every corner with the planted faults, about 150 minutes on 8 cores"

@@ -60,7 +60,9 @@ C19 is the whole of CI on a clean clone of 2ad03f8; its figures are the README's
 datasheet's. Runs W1 to W7 were made on the same machine from copies of C19's tt modulator
 deck (344 clocks, `build/signoff/kauvet/spec/modulator/tt/run.sp` with its `cells.spice`), run
 by `ngspice -b` under `/usr/bin/time`, one thread each; "OTA1 alone" means OTA2, integrator 1
-and the comparator from `circuits/` in that `cells.spice`.
+and the comparator from `circuits/` in that `cells.spice`. The commits after 2ad03f8 change
+only the documents, the plots, two plot titles and the Makefile's messages and comments; no
+whole CI run was made on them, and pytest passed on them (267).
 
 | Run | What ran | Figures |
 |---|---|---|
