@@ -127,7 +127,9 @@ every corner, and the trimmed offset of the 16 mismatch samples ranges from -0.0
 (chopped: -0.207 to +0.204 mV). The supply, temperature
 and passives crossings of the corners are in `runs/crossings-modulator.md` and
 `runs/crossings-offset-sndr.md`, and the model's linearity and long spectra in
-`runs/linearity.md` and `runs/spectrum.md`.
+`runs/linearity.md` and `runs/spectrum.md`. Those four records were made at earlier commits,
+named in each, before OTA2, integrator 1 and the comparator were drawn, so they rest on OTA1
+alone extracted and have not been made again with four blocks extracted.
 
 ![bitstream and both integrator outputs at tt](doc/modulator_tt.png)
 

@@ -152,7 +152,9 @@ over the same 256 clocks.
 
 The spectrum and the level sweep are drawn by `make spectrum` (`benches/records.py`), whose
 figures are in `runs/spectrum.md`; `make linearity` writes the bitstream mean at 65 DC levels
-to `runs/linearity.md`.
+to `runs/linearity.md`. Both records, and the two plots above, were made at earlier commits,
+named in each record, before OTA2, integrator 1 and the comparator were drawn; they have not
+been made again with four blocks extracted.
 
 ## Chopped mode
 
