@@ -33,8 +33,8 @@ schematic.
 ### Solver pivoting
 
 Runs K1 to K6 were made from the working tree at cc83a76 (K1 also from a checkout of b405827,
-the commit of C17) on this machine, set up afresh after S1, with nothing else running but the
-runs named. User seconds moved by up to 30% with the number of runs sharing the machine, so
+the commit of C17) on an 8-core machine of the same kind, set up afresh after S1 and shut down
+before C19, with nothing else running but the runs named. User seconds moved by up to 30% with the number of runs sharing the machine, so
 the table compares Newton iterations where it can.
 
 | Run | What ran | Figures |
@@ -51,8 +51,8 @@ integrator 1 schematic, and that with `pivrel=0.1`, were running when the machin
 down; their figures were lost and are not in this table.
 
 The bench time-outs in `signoff/kauvet.toml` were raised after C18, whose slowest runs came
-within 7% of the old ones: to about twice the longest run of each bench in C18 (modulator 75
-minutes, model_agreement 90, offset 60, sndr 30, ota1_loop 15, clockgen 8).
+within 7% of the old ones: to at least 1.8 times the longest run of each bench in C18 (modulator
+75 minutes, model_agreement 90, offset 60, sndr 30, ota1_loop 15, clockgen 8).
 
 ### CI with four blocks extracted
 
