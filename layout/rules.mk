@@ -31,3 +31,6 @@ bend:
 
 # blocks drawn after OTA1, one fragment each
 include layout/integrator1.mk layout/ota2.mk layout/comparator.mk
+
+# the merged netlists of OTA1 and OTA2, after the blocks they come from
+include layout/reduced.mk
