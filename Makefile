@@ -28,7 +28,7 @@ $(VENV)/installed: pyproject.toml
 
 # main job: the whole modulator at tt, with its figures and a plot
 modulator: env cosim layout
-	@echo "modulator: one whole-circuit transient at tt, about 25 minutes on one core"
+	@echo "modulator: three whole-circuit transients at tt (unchopped, chopped, mode change), about 17 minutes on 3 cores"
 	$(SIGNOFF) sim signoff/kauvet.toml modulator --corner tt
 	$(PYTHON) benches/plot_modulator.py build/signoff/kauvet.sim.modulator/spec/modulator/tt/modulator.dat build/modulator_tt.png
 
@@ -45,7 +45,7 @@ CONFIGS := kauvet ota1 ota2 integrator1 comparator
 # The configurations run two at a time, so the short ones run beside kauvet. Their
 # reports interleave by whole lines.
 signoff: env cosim layout
-	@echo "signoff: every configuration at every corner with the planted faults, about 150 minutes on 8 cores"
+	@echo "signoff: every configuration at every corner with the planted faults, about 85 minutes on 8 cores"
 	@$(MAKE) --no-print-directory -j2 --output-sync=line $(CONFIGS:%=signoff-%)
 
 $(CONFIGS:%=signoff-%): signoff-%:

@@ -26,13 +26,16 @@ chopped at fs/2, which moves their offset and flicker noise out of the band.
 
 OTA1 with its trim DAC, CMFB and choppers, OTA2, integrator 1 and the comparator are drawn
 from the kit's generators (OTA1's and OTA2's paired nets placed and routed by a mixed-integer
-program) and extracted. Every figure below comes from run C19 in [doc/runs.md](doc/runs.md),
-the whole of CI at commit 2ad03f8 on a clean clone. Each bench simulates the extracted netlist
+program) and extracted. Every figure below comes from run C21 in [doc/runs.md](doc/runs.md),
+the whole of CI at commit b7f3902 on a clean clone. Each bench simulates the extracted netlist
 of every drawn block it holds; the bias, clockgen, calmux, integrator 2 and the logic buffers
 are schematic transistors, and `cal_sar` runs through d_cosim in the modulator, offset,
 model_agreement and sndr benches. The Source column names the extracted blocks of each
 figure: "four extracted" is OTA1, OTA2, integrator 1 and the comparator. `signoff`'s own table
-marks these rows "met on the schematic", because the other blocks have no layout. The sndr
+marks these rows "met on the schematic", because the other blocks have no layout. OTA1 and
+OTA2 are simulated from Magic's extraction with their parallel unit transistors merged into one
+instance each, with m and mult equal to the count (`kauvet/parallel.py`): the same waveforms in
+34% less CPU time (runs Y1 and Y2); their own configurations sign off the extraction as it is. The sndr
 rows come from the Python model with its parameters from block simulations at the corner, and
 the model_agreement row sets the model against the transistors. Every bench runs with
 ngspice's gear integration at reltol 3e-4, and every transient with the KLU solver (the
@@ -50,15 +53,15 @@ gives the same figures with the operation of the IP and its plots.
 | startup: both OTA output common modes within 50 mV | at most 32 clocks | 4.95 | 4.95 | 4.95 | four extracted |
 | held_code (modulator), out1_peak_mv | no limit | 32, 417 | 32, 392 | 32, 417 | four extracted |
 | offset_trimmed | at most 0.5 mV | 0.0037 | 0.0026 | 0.0044 | four extracted |
-| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.094, signed -0.094 to +0.071, mean -0.006 | | | four extracted |
-| offset_untrimmed_sigma (stretch) | no limit | 0.414 mV | | | four extracted |
-| trim_half_range (stretch), mean of 16 at tt | no limit | 8.46 mV | 8.09 | 8.72 | four extracted |
-| goal trim_cover_sigma | at least 4 | 20.4 | | | four extracted |
+| offset_trimmed_mc, 16 samples at tt | at most 0.5 mV | worst 0.173, signed -0.173 to +0.142, mean +0.035 | | | four extracted |
+| offset_untrimmed_sigma (stretch) | no limit | 0.596 mV | | | four extracted |
+| trim_half_range (stretch), mean of 16 at tt | no limit | 8.33 mV | 8.09 | 8.72 | four extracted |
+| goal trim_cover_sigma | at least 4 | 14.0 | | | four extracted |
 | noise, in band, estimate from .noise | at most 12 uVrms | 5.50 | 5.15 | 5.92 | OTA1, integrator 1 extracted |
 | noise_stretch (stretch) | at most 8 uVrms | 5.50 | 5.15 | 5.92 | OTA1, integrator 1 extracted |
-| sndr at -3 dBFS | at least 86 dB | 96.20 | 96.78 | 95.56 | model on four extracted |
-| sndr_stretch (stretch) | at least 90 dB | 96.20 | 96.78 | 95.56 | model on four extracted |
-| in-band noise of the model (printed) | | 5.55 | 5.19 | 5.97 | model on four extracted |
+| sndr at -3 dBFS | at least 86 dB | 96.19 | 96.77 | 95.55 | model on four extracted |
+| sndr_stretch (stretch) | at least 90 dB | 96.19 | 96.77 | 95.55 | model on four extracted |
+| in-band noise of the model (printed) | | 5.55 | 5.19 | 5.98 | model on four extracted |
 | model_agreement, worst of 0 and +/-0.4 V | at most 2 % FS | 0.98 | 0.98 | 0.98 | model and four extracted |
 | pm_ota1 (both configurations), chopper in state A | at least 60 deg | 69.0 | 69.0 | 68.1 | OTA1 extracted |
 | pm_cm_ota1 | at least 45 deg | 55.8 | 53.9 | 56.4 | OTA1 extracted |
@@ -76,7 +79,7 @@ gives the same figures with the operation of the IP and its plots.
 ### Chopped mode
 
 With chop high the same rows hold in the chopped mode; they stand in `signoff/kauvet.toml` with
-the specification's limits. The figures below are also run C19's.
+the specification's limits. The figures below are also run C21's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -88,11 +91,11 @@ the specification's limits. The figures below are also run C19's.
 | power_chopped | at most 250 uW (tt) | 151.9 | | | four extracted |
 | mode_change: four mode changes in the first 21 decisions, error, late bits, chopper misses | at most 14.4 mV, 0, 0 | 0.78, 0, 0 | | | four extracted |
 | offset_trimmed_chopped, offset_after_chop (no mismatch) | at most 0.5 mV | 0.0045, 0.0037 | 0.0039, 0.0026 | 0.0049, 0.0044 | four extracted |
-| offset_trimmed_chopped_mc, 16 samples at tt | at most 0.5 mV | worst 0.207, signed -0.207 to +0.204, mean -0.017 | | | four extracted |
-| offset_after_chop_mc, 16 samples at tt | at most 0.5 mV | worst 0.094 | | | four extracted |
+| offset_trimmed_chopped_mc, 16 samples at tt | at most 0.5 mV | worst 0.250, signed -0.113 to +0.250, mean +0.043 | | | four extracted |
+| offset_after_chop_mc, 16 samples at tt | at most 0.5 mV | worst 0.173 | | | four extracted |
 | noise_chopped, estimate | at most 12 uVrms | 4.03 | 3.66 | 4.52 | OTA1, integrator 1 extracted |
-| sndr_chopped | at least 86 dB | 98.43 | 99.38 | 97.40 | model on four extracted |
-| in-band noise of the model, chopped (printed) | | 4.22 | 3.79 | 4.75 | model on four extracted |
+| sndr_chopped | at least 86 dB | 98.42 | 99.28 | 97.45 | model on four extracted |
+| in-band noise of the model, chopped (printed) | | 4.24 | 3.83 | 4.73 | model on four extracted |
 | pm_ota1_chopped, pm_cm_ota1_chopped, chopper in state B | at least 60, 45 deg | 68.9, 55.8 | 68.9, 53.9 | 68.0, 56.4 | OTA1 extracted |
 | chopper_after_phase2, chopper_before_phase1 | at least 0 ns | 0.72, 13.7 | 1.19, 25.6 | 0.49, 8.8 | comparator extracted |
 | chopper_in_calibration, chopper_running, chopper_reset | at most 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | comparator extracted |
@@ -106,7 +109,7 @@ samples is that of the cascodes and output sources outside the choppers.
 The strobe rows are the project's own, on the comparator's decisions; the other rows are the
 specification's, or the specification's limits applied to the chopped mode. The model's in-band
 noise stands beside the noise bench's estimate: 5.55 against 5.50 uVrms at tt, 5.19 against 5.15
-at ss_cold and 5.97 against 5.92 at ff_hot (chopped: 4.22 against 4.03, 3.79 against 3.66, 4.75
+at ss_cold and 5.98 against 5.92 at ff_hot (chopped: 4.24 against 4.03, 3.83 against 3.66, 4.73
 against 4.52). Both
 rest on the same .noise spectra and kT/C, but the model takes them through the loop as seeded
 sequences.
@@ -123,8 +126,10 @@ by where integrator 1 stands when the window closes. The modulator bench therefo
 integrator 1's clock-to-clock step against the bit and prints the circuit's own part of the
 error, under 0.03 mV at every corner unchopped and 0.04 mV chopped, with the DAC's share of
 the step within 0.041% of its ideal value. The trim is centred: calibration holds code 32 at
-every corner, and the trimmed offset of the 16 mismatch samples ranges from -0.094 to +0.071 mV
-(chopped: -0.207 to +0.204 mV). The supply, temperature
+every corner, and the trimmed offset of the 16 mismatch samples ranges from -0.173 to +0.142 mV
+(chopped: -0.113 to +0.250 mV). These samples differ from those of runs before C21, because a
+merged instance draws one mismatch number where its units drew one each; run Y5 shows that it
+keeps their spread. The supply, temperature
 and passives crossings of the corners are in `runs/crossings-modulator.md` and
 `runs/crossings-offset-sndr.md`, and the model's linearity and long spectra in
 `runs/linearity.md` and `runs/spectrum.md`. Those four records were made at earlier commits,
@@ -133,19 +138,20 @@ alone extracted and have not been made again with four blocks extracted.
 
 ![bitstream and both integrator outputs at tt](doc/modulator_tt.png)
 
-The plot is drawn from run C19's waveform at tt, unchopped, with four blocks extracted. The datasheet has one of the chopped
+The plot is drawn from run C21's waveform at tt, unchopped, with four blocks extracted. The datasheet has one of the chopped
 mode.
 
 ## Commands
 
-The main job simulates the whole modulator at the typical corner, prints its figures and
-writes `build/modulator_tt.png` (bitstream and both integrator outputs). It takes about
-25 minutes on one core after the set-up:
+The main job simulates the whole modulator at the typical corner, unchopped, chopped and across
+the mode changes (three transients at once), prints its figures and writes
+`build/modulator_tt.png` (bitstream and both integrator outputs of the unchopped run). It took
+17 minutes on 3 cores in run Y6, after the set-up:
 
     make modulator
 
 The tests run pytest, then sign-off of every configuration, then print the open items. They
-took 150 minutes on 8 cores in run C19, after the set-up:
+took 84 minutes on 8 cores in run C21, after the set-up:
 
     make test
 

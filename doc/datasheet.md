@@ -48,7 +48,7 @@ conversion.
 ![calibration at tt](calibration_tt.png)
 
 The calibration transient above is drawn by `benches/plot_results.py calibration` from the tt
-waveform of the modulator bench in run C19 (four blocks extracted). With no mismatch and the half-LSB
+waveform of the modulator bench in run C21 (four blocks extracted). With no mismatch and the half-LSB
 unit on, every trial above 32 reads too high, so the search clears each bit and ends on 32.
 
 | Block | Contents |
@@ -103,7 +103,13 @@ OTA2, integrator 1 and the comparator are drawn too, each by its own script from
 generators and the same group procedures (`layout/groupkit.tcl`), and each has a configuration
 of its own in `signoff/` with DRC in both decks, LVS, extraction and its rows on the extracted
 block alone. The whole modulator simulates all four drawn blocks extracted; the bias, clockgen,
-calmux, integrator 2 and the logic buffers stay schematic.
+calmux, integrator 2 and the logic buffers stay schematic. OTA1 and OTA2 are drawn in unit
+transistors, and their extraction lists one instance a unit (237 in OTA1 for 86 distinct
+devices, 58 in OTA2 for 36). The whole modulator's benches take Magic's extraction of each with
+the units that share model, size and the net of every terminal merged into one instance, m and
+mult (the kit's mismatch scale) equal to their count, and the shorted dummies dropped
+(`kauvet/parallel.py`); the same deck then gives the same waveforms in 34% less CPU time (runs
+Y1 and Y2). The blocks' own configurations sign off Magic's extraction as it is.
 
 | Block | Script | Size | Matching | Row on the extracted block | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -136,7 +142,7 @@ noise over its loop's noise bandwidth and its flicker noise shaped to its .noise
 extracted OTA1, OTA2, integrator 1 and comparator: a clocked run of both integrators with a step in phase 2 (slew rate and time
 constant), the comparator's threshold found by a search, a DC staircase of both OTAs held in
 phase 2 (gain against output level and offset), and .noise and .ac with the capacitors read
-from the netlist. At tt in run C19 OTA1's gain is 11,770 at zero and falls to half at
+from the netlist. At tt in run C21 OTA1's gain is 11,770 at zero and falls to half at
 +/-0.84 V differential, its slew rate is 4.2 V/us and its settling time constant 35 ns.
 
 The sndr bench runs the model with noise for 2^19 clocks with a -3 dBFS sine at 61 bins (59.6
@@ -182,7 +188,7 @@ returns it to state A at once, so one integration may see the change.
 
 ![integrator 1 and the chopper in a chopped run at tt, and the running mean error](modulator_chopped_tt.png)
 
-The plot is drawn by `benches/plot_chopped.py` from the chopped modulator run at tt of run C19
+The plot is drawn by `benches/plot_chopped.py` from the chopped modulator run at tt of run C21
 (four blocks extracted, every other block schematic). chb (red, scaled) changes once a clock. The
 upper trace shows integrator 1 over 24 clocks, with the short excursions at the phase edges that
 the unchopped run shows as well (largest 0.76 V chopped and 0.76 V unchopped after calibration,
@@ -194,7 +200,7 @@ ends 6.25 mV below the input, inside the 14.4 mV limit (red).
 
 ## Results
 
-The figures come from run C19 in `doc/runs.md`, the whole of CI at commit 2ad03f8 on a clean
+The figures come from run C21 in `doc/runs.md`, the whole of CI at commit b7f3902 on a clean
 clone, in both modes. OTA1, OTA2, integrator 1 and the comparator are drawn from the kit's
 generators and extracted by Magic, and each bench simulates the extracted netlist of every
 drawn block it holds: the Source column names them, and "four extracted" is all four. The
@@ -213,12 +219,12 @@ stand in a cell, the second is the chopped mode's.
 | Start-up | both output common modes within 50 mV | four extracted | 4.95 clocks | 4.95 | 4.95 | 32 max |
 | Trimmed offset | held word, DC bench, unchopped / chopped | four extracted | 0.0037 / 0.0045 mV | 0.0026 / 0.0039 mV | 0.0044 / 0.0049 mV | 0.5 mV max |
 | Trimmed offset after chop fell | odd clock count, no new calibration | four extracted | 0.0037 mV | 0.0026 mV | 0.0044 mV | 0.5 mV max |
-| Trimmed offset, mismatch | 16 fixed seeds at tt, signed | four extracted | -0.094 to +0.071 mV, mean -0.006 / -0.207 to +0.204 mV, mean -0.017 | | | 0.5 mV max |
-| Untrimmed offset sigma | code 32, 16 seeds | four extracted | 0.414 mV | | | |
-| Trim half range | codes 0 to 63 | four extracted | 8.46 mV (mean of 16) | 8.09 mV | 8.72 mV | |
+| Trimmed offset, mismatch | 16 fixed seeds at tt, signed | four extracted | -0.173 to +0.142 mV, mean +0.035 / -0.113 to +0.250 mV, mean +0.043 | | | 0.5 mV max |
+| Untrimmed offset sigma | code 32, 16 seeds | four extracted | 0.596 mV | | | |
+| Trim half range | codes 0 to 63 | four extracted | 8.33 mV (mean of 16) | 8.09 mV | 8.72 mV | |
 | Input-referred noise | 0.5 to 250 Hz, estimate from .noise | OTA1, integrator 1 extracted | 5.50 / 4.03 uVrms | 5.15 / 3.66 uVrms | 5.92 / 4.52 uVrms | 12 uVrms max |
-| SNDR | -3 dBFS, 0.5 to 250 Hz | model on four extracted | 96.20 / 98.43 dB | 96.78 / 99.38 dB | 95.56 / 97.40 dB | 86 dB min |
-| In-band noise of the model | same run, without harmonics | model on four extracted | 5.55 / 4.22 uVrms | 5.19 / 3.79 uVrms | 5.97 / 4.75 uVrms | |
+| SNDR | -3 dBFS, 0.5 to 250 Hz | model on four extracted | 96.19 / 98.42 dB | 96.77 / 99.28 dB | 95.55 / 97.45 dB | 86 dB min |
+| In-band noise of the model | same run, without harmonics | model on four extracted | 5.55 / 4.24 uVrms | 5.19 / 3.83 uVrms | 5.98 / 4.73 uVrms | |
 | Model against transistors | largest of 0, +0.4 and -0.4 V, 256-cycle mean, unchopped | model and four extracted | 0.98 % FS | 0.98 % FS | 0.98 % FS | 2 % FS max |
 | OTA1 phase margin | worse of both phases, chopper in state A / B | OTA1 extracted | 69.0 / 68.9 deg | 69.0 / 68.9 | 68.1 / 68.0 | 60 min |
 | OTA1 common-mode phase margin | worst of four configurations, state A / B | OTA1 extracted | 55.8 / 55.8 deg | 53.9 / 53.9 | 56.4 / 56.4 | 45 min |
@@ -241,7 +247,9 @@ The model's in-band noise comes from the same parts, taken through the loop, and
 ![offsets of the mismatch samples](offset_mc.png)
 
 The offsets of the 16 mismatch samples are drawn by `benches/plot_results.py offset` from the
-offset bench's runs in C19, four blocks extracted; the chopped ones are in the table above.
+offset bench's runs in C21, four blocks extracted; the chopped ones are in the table above.
+They are not the samples of the runs before C21: a merged instance of OTA1 or OTA2 draws one
+mismatch number where its units drew one each, and run Y5 shows that it keeps their spread.
 
 ## Known limits
 
