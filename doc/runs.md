@@ -99,6 +99,7 @@ machine after C21, each with `set num_threads=1` in its folder, by `ngspice -b` 
 
 | Run | What ran | Figures |
 |---|---|---|
+| C22 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 9782656 (C21's circuits and benches, with the documents of C21), from 03:05 to 04:22, with nothing else running | exit 0 in 76.7 min (4605 s). SIGNOFF PASS for ota1 (spec 377 s), ota2 (18 s), integrator1 (7 s), comparator (spec 48 s, faults 1 of 1 in 55 s) and kauvet: spec 54 of 54 in 4146 s, faults 5 of 5 in 326 s, trim_cover_sigma 13.966; pytest 277 passed; `signoff/pending` empty. Every figure of `values.csv` that was compared (convert, power, offset with and without mismatch, noise, sndr, model_agreement, pm_ota1, strobe width) equals C21's |
 | Y0 | a first cut of the merge, Y1's deck with its whole `cells.spice` reduced by a script that also merged units listed with drain and source the other way round and took the comparator's two shorted dummies out (357 transistors), beside a copy of Y1 | 219.3 against 376.9 s of user time (-41.8%), the same iterations and time points, every waveform within 4.2 mV. Not kept: swapped units lean on the model being symmetric, so `kauvet/parallel.py` leaves them apart |
 | Y1 | W6's deck, four extracted as `signoff` extracts them | 355.2 s of user time, 2.96 s a clock; 305,805 iterations, 64,175 accepted and 24,132 rejected points, 3247 equations; power 151.789 uW |
 | Y2 | Y1 with its OTA1 and OTA2 taken from `build/reduced/` (549 transistors as 376) | 235.9 s of user time (-33.6%), 1.97 s a clock; 305,826 iterations, 64,170 accepted and 24,127 rejected points, 2382 equations; power 151.789 uW. Against Y1 on a common grid of 20,000 instants: out2p and out2n within 0.46 mV at the switching edges (rms 14 uV), out1p and out1n within 0.21 mV (rms 4.5 uV), every other saved waveform within 0.2 mV; the same bits and trim word |
