@@ -99,7 +99,6 @@ machine after C21, each with `set num_threads=1` in its folder, by `ngspice -b` 
 
 | Run | What ran | Figures |
 |---|---|---|
-| C22 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 9782656 (C21's circuits and benches, with the documents of C21), from 03:05 to 04:22, with nothing else running | exit 0 in 76.7 min (4605 s). SIGNOFF PASS for ota1 (spec 377 s), ota2 (18 s), integrator1 (7 s), comparator (spec 48 s, faults 1 of 1 in 55 s) and kauvet: spec 54 of 54 in 4146 s, faults 5 of 5 in 326 s, trim_cover_sigma 13.966; pytest 277 passed; `signoff/pending` empty. Every figure of `values.csv` that was compared (convert, power, offset with and without mismatch, noise, sndr, model_agreement, pm_ota1, strobe width) equals C21's |
 | Y0 | a first cut of the merge, Y1's deck with its whole `cells.spice` reduced by a script that also merged units listed with drain and source the other way round and took the comparator's two shorted dummies out (357 transistors), beside a copy of Y1 | 219.3 against 376.9 s of user time (-41.8%), the same iterations and time points, every waveform within 4.2 mV. Not kept: swapped units lean on the model being symmetric, so `kauvet/parallel.py` leaves them apart |
 | Y1 | W6's deck, four extracted as `signoff` extracts them | 355.2 s of user time, 2.96 s a clock; 305,805 iterations, 64,175 accepted and 24,132 rejected points, 3247 equations; power 151.789 uW |
 | Y2 | Y1 with its OTA1 and OTA2 taken from `build/reduced/` (549 transistors as 376) | 235.9 s of user time (-33.6%), 1.97 s a clock; 305,826 iterations, 64,170 accepted and 24,127 rejected points, 2382 equations; power 151.789 uW. Against Y1 on a common grid of 20,000 instants: out2p and out2n within 0.46 mV at the switching edges (rms 14 uV), out1p and out1n within 0.21 mV (rms 4.5 uV), every other saved waveform within 0.2 mV; the same bits and trim word |
@@ -108,6 +107,7 @@ machine after C21, each with `set num_threads=1` in its folder, by `ngspice -b` 
 | C21 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of b7f3902, from 01:06 to 02:30, with nothing else running | exit 0 in 84.2 min (5050 s; C19: 9004 s). SIGNOFF PASS for ota1 (spec 377 s), ota2 (spec 18 s), integrator1 (spec 6 s), comparator (spec 55 s, faults 1 of 1 in 62 s) and kauvet: spec 54 of 54 in 4613 s (C19: 8370 s), faults 5 of 5 caught in 304 s, goal trim_cover_sigma 13.966; pytest 277 passed; `signoff/pending` empty. Minutes of each run, from its folder's file times, eight at once (eleven in the first ten minutes, while the block configurations ran beside kauvet): unchopped modulator 25 to 28 (4.5 s a clock at tt), chopped modulator and mode change 19 to 22 (five runs on the 8 cores, at the end), model_agreement 20 to 27 with its block simulations, offset 6.7 to 11.8, sndr 4.2 to 4.3, clockgen 1.7 to 1.8, logic_flow 1.6, ota1_loop 0.7 to 0.9, noise, ota2_loop and capmatch under 0.2. Figures equal to C19's where no mismatch enters, to the digits that the README gives, but for sndr (96.19, 96.77, 95.55 against 96.20, 96.78, 95.56 dB; chopped 98.42, 99.28, 97.45 against 98.43, 99.38, 97.40) and the model's in-band noise (5.98 against 5.97 uVrms at ff_hot; chopped 4.24, 3.83, 4.73 against 4.22, 3.79, 4.75); pm_ota1 on the merged OTA1 equals the ota1 configuration's on Magic's own extraction in all six digits at every corner. The mismatch samples are new draws: trimmed -0.173 to +0.142 mV (chopped -0.113 to +0.250), untrimmed sigma 0.596 mV (C19: 0.414), trim half range 8.33 mV |
 | Y5 | 400 ngspice runs of one deck, `.option seed=1` to `400` with the kit's mismatch on (MC_MM_SWITCH=1), each holding 8 units of OTA1's input-pair pfet (w 25, l 1) and 32 of its DAC's nfet (w 1, l 8) beside one instance of each with m and mult 8 and 32, in weak inversion; `op`, drain currents | spread (standard deviation over mean) of the 8 units together 0.744%, of their merged instance 0.714%; of the 32 units 0.437%, of theirs 0.455%; each within the 3.5% sampling error of a spread from 400 runs, where a merged instance without mult would show 2.8 and 5.7 times the units' spread |
 | Y6 | `signoff sim signoff/kauvet.toml modulator --corner tt` (what `make modulator` runs: the unchopped, chopped and mode-change transients at tt, three at once), alone on the machine after C21 and Y5 | 16.9 minutes, 2981 s of user time for the three (2.9 s a clock each); convert 6.25, 6.25 and 0.78 mV, 0 late bits, cal_clocks 75.75, power 151.9 uW chopped, as in C21 |
+| C22 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 9782656 (C21's circuits and benches, with the documents of C21), from 03:05 to 04:22, with nothing else running | exit 0 in 76.7 min (4605 s). SIGNOFF PASS for ota1 (spec 377 s), ota2 (18 s), integrator1 (7 s), comparator (spec 48 s, faults 1 of 1 in 55 s) and kauvet: spec 54 of 54 in 4146 s, faults 5 of 5 in 326 s, trim_cover_sigma 13.966; pytest 277 passed; `signoff/pending` empty. Every figure of `values.csv` that was compared (convert, power, offset with and without mismatch, noise, sndr, model_agreement, pm_ota1, strobe width) equals C21's |
 
 With the merge, C21 took 84 minutes where C19 took 150, and the whole modulator's 120-clock
 deck costs 1.97 s a clock against 2.96 s before it (Y2 against Y1). The run order is `signoff`'s: the chopped
