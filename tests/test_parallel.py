@@ -1,12 +1,11 @@
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from kauvet import parallel
-from kauvet.spice import SPICEINIT, logical_lines
+from kauvet.spice import logical_lines, run_deck
 
 CASES = Path(__file__).parent / "cases"
 
@@ -61,12 +60,9 @@ def test_merged_device_carries_the_units_current(tmp_path):
     single = units.splitlines()[0].replace("X1 d", "X9 d1")
     deck = (f"* merged units\n.lib {kit} tt\n.param MC_MM_SWITCH=0\n"
             f".subckt u d g\n{units}.ends\n" + merged.replace(".subckt u ", ".subckt um ")
-            + f"Vg g 0 0.9\nVa a 0 1.2\nVb b 0 1.2\nVc d1 0 1.2\nXa a g u\nXb b g um\n{single.replace('d g 0 0', 'd1 g 0 0')}\n"
+            + f"Vg g 0 0.9\nVa a 0 1.2\nVb b 0 1.2\nVc d1 0 1.2\nXa a g u\nXb b g um\n{single}\n"
             + ".control\nop\nprint i(va) i(vb) i(vc)\n.endc\n.end\n")
-    folder = tmp_path
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    run = run_deck(tmp_path, "merged", deck)
     currents = {}
     for line in run.stdout.splitlines():
         words = line.split()
